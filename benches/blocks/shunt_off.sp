@@ -1,0 +1,31 @@
+hurpi_tx_shunt and hurpi_rx_shunt off, small signal at 2.45 ghz
+.include $ROOT/cells/hurpi_tx_shunt.spice
+.include $ROOT/cells/hurpi_rx_shunt.spice
+
+.param voff=1.0
+
+vsupply vdd 0 {vdd}
+vgate g 0 0
+vbias b 0 {voff}
+
+vtx tx 0 dc 0 ac 1
+xtx tx g b vdd 0 hurpi_tx_shunt
+
+vrx rx 0 dc 0 ac 1
+xrx rx g vdd 0 hurpi_rx_shunt
+
+.control
+set num_threads=1
+ac lin 1 2.45e9 2.45e9
+let ytx = -i(vtx)
+let yrx = -i(vrx)
+let tx_rp_ohm = 1/real(ytx)
+let tx_cp_ff = 1e15*imag(ytx)/(2*pi*2.45e9)
+let rx_rp_ohm = 1/real(yrx)
+let rx_cp_ff = 1e15*imag(yrx)/(2*pi*2.45e9)
+echo "tx_rp_ohm = $&tx_rp_ohm"
+echo "tx_cp_ff = $&tx_cp_ff"
+echo "rx_rp_ohm = $&rx_rp_ohm"
+echo "rx_cp_ff = $&rx_cp_ff"
+.endc
+.end

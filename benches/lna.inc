@@ -1,0 +1,8 @@
+* lna input: pad capacitance and kit esd pair at the pin, matched 50 ohm behind its dc block
+.subckt lna in vdd vss
+cpad in vss 150f
+xdown vss in sky130_fd_pr__diode_pw2nd_05v5 area=10 perim=14
+xup in vdd sky130_fd_pr__diode_pd2nw_05v5 area=10 perim=14
+cblock in term 20p
+rin term vss 50
+.ends lna

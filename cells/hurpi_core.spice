@@ -1,0 +1,26 @@
+.subckt hurpi_core ant txm txp rxm rxp gtx btx grx vdd vss
+
+* antenna node
+* c_ant 1.97 pf with the wiring, two plates
+xc_ant1 ant vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc_ant2 ant vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* line held at 0 v in receive, 50 kohm costs under 0.01 db
+xr_line ant vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+* tx near stack, half the far stack's ron
+xs_t1a txm gtx btx vdd vss hurpi_tx_shunt
+xs_t1b txm gtx btx vdd vss hurpi_tx_shunt
+xc_txm txm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* tx far stack
+xs_t2 txp gtx btx vdd vss hurpi_tx_shunt
+xc_txp txp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* rx near shunt, half the far shunt's ron
+xs_r1a rxm grx vdd vss hurpi_rx_shunt
+xs_r1b rxm grx vdd vss hurpi_rx_shunt
+xc_rxm rxm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* rx far shunt, its coff and the wiring form the port node
+xs_r2 rxp grx vdd vss hurpi_rx_shunt
+.ends hurpi_core

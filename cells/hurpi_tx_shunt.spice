@@ -1,0 +1,83 @@
+.subckt hurpi_tx_shunt rf g b vdd vss
+
+* dc blocks, 32.7 pf each, 2.0 ohm at 2.45 ghz
+xtop1 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop2 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop3 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop4 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop5 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop6 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop7 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop8 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop9 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop10 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop11 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop12 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop13 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop14 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop15 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop16 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop17 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtop18 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot1 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot3 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot4 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot5 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot6 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot7 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot8 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot9 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot10 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot11 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot12 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot13 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot14 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot15 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot16 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot17 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbot18 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* stack
+* 1.1 ohm each at tt from 765 ohm um, 6.8 um fingers
+xm1 d1 gate1 mid body1 sky130_fd_pr__nfet_01v8 w=680 l=0.15 nf=100
++ ad=98.6 as=100.6 pd=709 ps=723.2
+xm2 mid gate2 s2 body2 sky130_fd_pr__nfet_01v8 w=680 l=0.15 nf=100
++ ad=98.6 as=100.6 pd=709 ps=723.2
+
+* feed-forward
+xff1 rf gate1 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xff2 rf mid sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* keeps the upper body junctions reverse-biased at the swing peaks
+xffb rf body1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* gate and body networks
+* 18 kohm, 12.2 mohm um
+xrg1 g gate1 vss sky130_fd_pr__res_high_po w=0.69 l=37
+xrg2 g gate2 vss sky130_fd_pr__res_high_po w=0.69 l=37
+xrb1 body1 vss vss sky130_fd_pr__res_high_po w=0.69 l=37
+xrb2 body2 vss vss sky130_fd_pr__res_high_po w=0.69 l=37
+
+* island bias
+* 60 kohm, d1 carries the full swing
+xrd1 b d1 vss sky130_fd_pr__res_high_po w=0.35 l=59
+* 40 kohm
+xrmid b mid vss sky130_fd_pr__res_high_po w=0.35 l=39
+* 1 kohm
+xrs2 b s2 vss sky130_fd_pr__res_high_po w=2.85 l=7.5
+
+* island discharge
+xdis s2 g vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6
++ ad=5.22 as=6.96 pd=37.74 ps=50.32
+
+* deep n-well, diode area in um2 and perimeter in um
+* p-well 19 x 40 um per device, four rows of 25 fingers
+xpw1 body1 well sky130_fd_pr__model__parasitic__diode_pw2dn area=760 perim=118
+xpw2 body2 well sky130_fd_pr__model__parasitic__diode_pw2dn area=760 perim=118
+* shared deep n-well 44 x 43 um
+xps1 vss well sky130_fd_pr__model__parasitic__diode_ps2dn area=946 perim=87
+xps2 vss well sky130_fd_pr__model__parasitic__diode_ps2dn area=946 perim=87
+* 100 kohm
+xrw vdd well vss sky130_fd_pr__res_high_po w=0.35 l=99
+
+.ends hurpi_tx_shunt

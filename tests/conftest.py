@@ -1,0 +1,13 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+
+@pytest.fixture
+def cases():
+    return ROOT / "tests" / "cases"
