@@ -48,7 +48,7 @@ What is not run yet, or not yet at every corner, is on signoff/pending.
      - The driver makes BTX at V_OFF (two PMOS drops below VDD) while GTX is low and 0 V while it is high,
        and hurpi_tx_shunt has a bias pin. An NMOS switch discharges the island when the stack turns on.
        The two arms are tuned separately around the DC blocks' reactance.
-     - sp_rx; settle; function; block run of the island discharge (18.8 ns at tt)
+     - sp_rx; settle; function; island discharge of 18.8 ns at tt in doc/shunt_tables.rst
    * - DR-5
      - medium
      - The mode logic has no clock, so static timing times no path and the slack rows print nothing.
@@ -60,7 +60,10 @@ What is not run yet, or not yet at every corner, is on signoff/pending.
      - The loss budget counted Ron twice and left out the kit's per-instance body resistors, which differ
        between a one-instance schematic and a per-finger extraction.
      - The budget has a passive floor at Ron = 0 and separate lines for Ron, the bias networks, Coff with the
-       body resistors, and wiring. The schematic against extracted comparison waits for the drawn core.
+       body resistors, and wiring. Its network of the design takes each unit's off parallel resistance from
+       the shunt tables, which hold the bias networks and the kit's body resistors together, so the body
+       resistor line reads 0 until the two are swept apart. The schematic against extracted comparison waits
+       for the drawn core.
      - `python3 -m hurpi.figures budget`; sp_tx and sp_rx; drawn core on signoff/pending
    * - DR-7
      - low
@@ -100,7 +103,8 @@ What is not run yet, or not yet at every corner, is on signoff/pending.
        the bodies floating ideally. The p-well to deep n-well and deep n-well to substrate junctions add
        to Coff and load the upper body.
      - Both shunt blocks carry sky130_fd_pr__model__parasitic__diode_pw2dn and __diode_ps2dn with estimated
-       well areas. In a block run at tt they raise the TX unit's off capacitance from 102 to 155 fF and the
-       RX unit's from 111 to 121 fF, and the core's MIMs are tuned with them. Whether the extracted netlist
-       holds the same junctions is checked once the core is drawn.
+       well areas. The shunt_off deck at tt, run once with the diode lines taken out, read the TX unit's off
+       capacitance as 102 fF against 155 fF with them, and the RX unit's as 111 fF against 121 fF. The core's
+       MIMs are tuned with the junctions in. Whether the extracted netlist holds the same junctions is checked
+       once the core is drawn.
      - shunt_off rows tx_shunt_off_capacitance and rx_shunt_off_capacitance; drawn core on signoff/pending

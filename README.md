@@ -22,13 +22,49 @@ V_OFF while off, and a break-before-make driver follows the TX_EN pin.
   TX_EN, EN --> hurpi_driver --> GTX, BTX (S_T1, S_T2)   GRX (S_R1, S_R2)
 ```
 
-Each arm is about 90 degrees long in total rather than two quarter waves. Two textbook quarter-wave sections
+Each arm is about 90 to 100 degrees long in total (89 degrees receive, 99.5 degrees transmit at tt from `python3 -m hurpi.figures budget`) rather than two quarter waves. Two textbook quarter-wave sections
 with inductors of Q = 10 lose more than the 2.0 dB that the specification allows, so the sections are
 shortened (doc/design_review.rst, DR-9).
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `.ci/run` of commit 36bb121 on 2026-12-23 (`signoff run signoff/hurpi.toml`),
+on the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet, so no figure is from a
+layout. Corners are those of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high),
+ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| TX insertion loss at 2.45 GHz (dB) | at most 2.0 | 1.54 | 1.66 | 1.63 | 1.59 |
+| TX-to-RX isolation, 2.40 to 2.48 GHz (dB) | at least 30 | 56.2 | 50.7 | 56.6 | 55.5 |
+| RX insertion loss at 2.45 GHz (dB) | at most 2.0 | 1.44 | 1.55 | 1.51 | 1.45 |
+| Return loss in transmit mode (dB) | at most -10 | -18.3 | -16.7 | -17.0 | -14.7 |
+| Return loss in receive mode (dB) | at most -10 | -18.6 | -15.2 | -15.0 | -14.6 |
+| TX input P1dB (dBm) | at least 14 (stretch 17) | 22 or more | 22 or more | 22 or more | 22 or more |
+| Largest device share of a stack's swing at 12 dBm (%) | stretch, at most 60 | 52.3 | 52.8 | 51.5 | 51.3 |
+| Settling after a TX_EN edge (us) | at most 1 | 0.138 | 0.178 | 0.177 | 0.117 |
+| Supply current, worse mode (uA) | at most 1, tt only | 0.548 | | | |
+| Function through the pins, routed | 1 | 1 in 5 of 5 samples | 1 | no value | 1 |
+
+P1dB is a lower bound at every corner. The sweep ends at 22 dBm, where the gain has not fallen by 0.02 dB,
+because the gate oxide limits the input first (doc/notes/p1db-above-sweep.md). The supply current is the
+average over the third microsecond after entering transmit, while the TX islands are still charging. At
+ss_cold the function transient did not finish within its limit (doc/notes/bench-transient-crawl.md), so that
+row is open.
+
+Figures printed beside the rows in the same run:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| break-before-make gap at the near shunts' gates (ns) | 109.6 (107.4 to 114.5 over 5 samples) | 144.7 | | 83.0 |
+| worst routed path loss in the function bench (dB) | 1.67 | 1.74 | | 1.59 |
+| RF line DC level in receive mode (mV) | -1.4 | -1.4 | | 39.8 |
+| peak gate-to-channel voltage of a TX device at 17 dBm (V) | 1.61 | 1.64 | 1.26 | 2.11 |
+| supply current in transmit, receive and isolate (uA) | 0.548, 0.0013, 0.0005 | | | |
+| supply current while transmitting at 14 dBm (uA) | 12.0 | | | |
+
+The peak of 2.11 V at ff_hot exceeds the 1.98 V gate-oxide limit because V_OFF rises to 1.42 V there. It is
+listed in signoff/pending with the other open items.
 
 ## Use
 
