@@ -12,7 +12,7 @@ in receive mode, the ss_cold run from about 0.96 us, while the TX islands charge
 A block transient of hurpi_tx_shunt at ss_cold shows it. B steps from 0 V to 0.73 V with G at 0 V, and the
 upper body, which the operating point puts at 0 V behind its 18 kohm resistor, reads 0.63 V after 1 us with the
 trapezoidal method at a 1 ns step, 0.39 V at 0.1 ns, but 0.05 V at 0.05 ns, 0.0003 V at 0.2 ns, 0.0006 V with the
-Gear method and 0.001 V without the deep n-well diodes. The trapezoidal method rings on the junction
+Gear method, 0.004 V with xmu=0.45 and 0.001 V without the deep n-well diodes. The trapezoidal method rings on the junction
 capacitances of the floating body and the diodes rectify the ringing, so the body drifts towards forward bias
 and Newton stalls there. The same decks finished in about a minute with either the LNA's ESD pair or the shunts'
 well diodes taken out.
@@ -29,6 +29,8 @@ well diodes taken out.
 | with `reltol=1e-4` | | crept at 1.07 us |
 | with `klu` | finished | stopped at 0 s |
 | with `xmu=0.3` | crept at 0.38 us | finished, but route loss read 5.7 dB |
+| with `xmu=0.45` | crept at 1.36 us | crept at 1.28 us |
+| with `xmu=0.4` | crept at 0.53 us | finished, route loss 3.8 dB |
 | with `method=gear` | crept at 0.32 us | crept at 1.35 us |
 | with `trtol=1` | past 1.01 us after 1 min | past 0.92 us after 1 min |
 | 0.2 ns maximum step | crept at 0.73 us | crept at 2.82 us |
