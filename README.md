@@ -22,8 +22,8 @@ V_OFF while off, and a break-before-make driver follows the TX_EN pin.
   TX_EN, EN --> hurpi_driver --> GTX, BTX (S_T1, S_T2)   GRX (S_R1, S_R2)
 ```
 
-Each arm is about 90 to 100 degrees long in total (89 degrees receive, 99.5 degrees transmit at tt from `python3 -m hurpi.figures budget`) rather than two quarter waves. Two textbook quarter-wave sections
-with inductors of Q = 10 lose more than the 2.0 dB that the specification allows, so the sections are
+Each arm is about 90 to 100 degrees long in total (89 degrees receive, 99.5 degrees transmit at tt from
+`python3 -m hurpi.figures budget`) rather than two quarter waves. Two textbook quarter-wave sections with inductors of Q = 10 lose more than the 2.0 dB that the specification allows, so the sections are
 shortened (doc/design_review.rst, DR-9).
 
 ## Results
@@ -47,7 +47,8 @@ ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap 
 | Function through the pins, routed | 1 | 1 in 5 of 5 samples | 1 | no value | 1 |
 
 P1dB is a lower bound at every corner. The sweep ends at 22 dBm, where the gain has not fallen by 0.02 dB,
-because the gate oxide limits the input first (doc/notes/p1db-above-sweep.md). The supply current is the
+because a step to 24 dBm stopped the simulator, and the gate oxide limits the input before that anyway
+(doc/notes/p1db-above-sweep.md). The supply current is the
 average over the third microsecond after entering transmit, while the TX islands are still charging. At
 ss_cold the function transient did not finish within its limit (doc/notes/bench-transient-crawl.md), so that
 row is open.

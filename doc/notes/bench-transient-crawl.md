@@ -12,10 +12,11 @@ in receive mode, the ss_cold run from about 0.96 us, while the TX islands charge
 A block transient of hurpi_tx_shunt at ss_cold shows it. B steps from 0 V to 0.73 V with G at 0 V, and the
 upper body, which the operating point puts at 0 V behind its 18 kohm resistor, reads 0.63 V after 1 us with the
 trapezoidal method at a 1 ns step, 0.39 V at 0.1 ns, but 0.05 V at 0.05 ns, 0.0003 V at 0.2 ns, 0.0006 V with the
-Gear method, 0.004 V with xmu=0.45 and 0.001 V without the deep n-well diodes. The trapezoidal method rings on the junction
-capacitances of the floating body and the diodes rectify the ringing, so the body drifts towards forward bias
-and Newton stalls there. The same decks finished in about a minute with either the LNA's ESD pair or the shunts'
-well diodes taken out.
+Gear method, 0.004 V with xmu=0.45 and 0.001 V without the deep n-well diodes. These readings point to the
+trapezoidal method ringing on the junction capacitances of the floating body, with the diodes rectifying the
+ringing, so that the body drifts towards forward bias where Newton stalls. This was not shown in the whole
+switch. The deck of the first stuck tt sample finished in about a minute with either the LNA's ESD pair or the
+shunts' well diodes taken out.
 
 ## Attempts
 
@@ -40,5 +41,5 @@ well diodes taken out.
 
 Every simulation gets `.option rshunt=1e12` from the [spice] table of signoff/hurpi.toml, with which all five
 mismatch samples at tt finished under signoff. The shunts leak 1.8 pA a node at most at 1.8 V, under 1 nA in
-all, which the supply-current row can carry. ss_cold is not mended. In the CI run its function transient stopped at the bench's 15-minute limit,
-so the row function_corners stays on signoff/pending until a step control or a bias change removes the drift.
+all, which the supply-current row can carry. ss_cold is not mended (first attempt). In both CI runs its function
+transient stopped at the bench's 15-minute limit, so the row function_corners stays on signoff/pending until a step control or a bias change removes the drift.
