@@ -1,32 +1,44 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables generated clean
+.PHONY: all benches table test pytest signoff tables generated models venv clean
 
 all: table
 
-benches: generated
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+models: venv
+	$(PYTHON) tools/junction_models.py
+
+benches: generated models
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 table: benches
 	$(PYTHON) tools/results_table.py $(BENCHES) > doc/results_tt.md
 
-test: generated pytest signoff
+test: generated models pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
 
-generated:
+generated: venv
 	$(PYTHON) benches/function_bursts.py
 	$(PYTHON) benches/p1db_steps.py
 	git diff --exit-code -- benches/function_bursts.inc benches/p1db_steps.inc benches/p1db_measure.inc
 
-tables:
+tables: models
 	$(PYTHON) tools/sweep_shunts.py
 
 clean:

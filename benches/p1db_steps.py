@@ -28,7 +28,8 @@ def lines():
     out[-1] += ")"
     nodes = ["ant_out", "pa"]
     for unit in UNITS:
-        nodes += [f"xdut.xcore.x{unit}.{node}" for node in ("d1", "mid", "s2", "gate1", "gate2", "body1", "body2", "well")]
+        nodes += [f"xdut.xcore.x{unit}.{node}" for node in ("d1", "mid", "s2", "gate1", "gate2")]
+        nodes += [f"xdut.{unit[2:]}_{node}" for node in ("body1", "body2", "well")]
     out += [".save " + " ".join(f"v({node})" for node in nodes[index:index + 4]) for index in range(0, len(nodes), 4)]
     return out
 
@@ -48,11 +49,11 @@ def control():
         for device, drain, source, gate, body in DEVICES:
             name = f"{unit}_{device}"
             drain_v, source_v = f"v({node}.{drain})", f"v({node}.{source})"
-            gate_v, body_v = f"v({node}.{gate})", f"v({node}.{body})"
+            gate_v, body_v = f"v({node}.{gate})", f"v(xdut.{unit[2:]}_{body})"
             out += [f"let {name}_vds = {drain_v} - {source_v}",
                     f"let {name}_vgc = {larger(f'abs({gate_v} - {drain_v})', f'abs({gate_v} - {source_v})')}",
                     f"let {name}_vjds = {larger(f'{body_v} - {drain_v}', f'{body_v} - {source_v}')}",
-                    f"let {name}_vj = {larger(f'{name}_vjds', f'{body_v} - v({node}.well)')}"]
+                    f"let {name}_vj = {larger(f'{name}_vjds', f'{body_v} - v(xdut.{unit[2:]}_well)')}"]
     for power in PROBED_DBM:
         index = POWERS_DBM.index(power)
         start, stop = index * STEP_NS + 5 * RAMP_NS, (index + 1) * STEP_NS

@@ -1,4 +1,4 @@
-.subckt hurpi_rx_shunt rf g vdd vss
+.subckt hurpi_rx_shunt rf g vdd vss body well
 
 * 2.4 ohm at tt from 765 ohm um, 6.4 um fingers
 xm rf gate vss body sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=50
@@ -9,11 +9,7 @@ xm rf gate vss body sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=50
 xrg g gate vss sky130_fd_pr__res_high_po w=0.35 l=35
 xrb body vss vss sky130_fd_pr__res_high_po w=0.35 l=35
 
-* deep n-well, diode area in um2 and perimeter in um
-* p-well 19 x 21 um, two rows of 25 fingers
-xpw body well sky130_fd_pr__model__parasitic__diode_pw2dn area=399 perim=80
-* deep n-well 22 x 24 um
-xps vss well sky130_fd_pr__model__parasitic__diode_ps2dn area=528 perim=92
+* deep n-well, its junctions are in hurpi_wells
 * 100 kohm
 xrw vdd well vss sky130_fd_pr__res_high_po w=0.35 l=99
 

@@ -1,4 +1,4 @@
-.subckt hurpi_tx_shunt rf g b vdd vss
+.subckt hurpi_tx_shunt rf g b vdd vss body1 body2 well
 
 * dc blocks, 32.7 pf each, 2.0 ohm at 2.45 ghz
 xtop1 rf d1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -70,13 +70,7 @@ xrs2 b s2 vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 xdis s2 g vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6
 + ad=5.22 as=6.96 pd=37.74 ps=50.32
 
-* deep n-well, diode area in um2 and perimeter in um
-* p-well 19 x 40 um per device, four rows of 25 fingers
-xpw1 body1 well sky130_fd_pr__model__parasitic__diode_pw2dn area=760 perim=118
-xpw2 body2 well sky130_fd_pr__model__parasitic__diode_pw2dn area=760 perim=118
-* shared deep n-well 44 x 43 um
-xps1 vss well sky130_fd_pr__model__parasitic__diode_ps2dn area=946 perim=87
-xps2 vss well sky130_fd_pr__model__parasitic__diode_ps2dn area=946 perim=87
+* deep n-well, its junctions are in hurpi_wells
 * 100 kohm
 xrw vdd well vss sky130_fd_pr__res_high_po w=0.35 l=99
 

@@ -1,6 +1,7 @@
 hurpi_tx_shunt and hurpi_rx_shunt off, small signal at 2.45 ghz
 .include $ROOT/cells/hurpi_tx_shunt.spice
 .include $ROOT/cells/hurpi_rx_shunt.spice
+.include $ROOT/cells/hurpi_wells.spice
 
 .param voff=1.0
 
@@ -9,10 +10,12 @@ vgate g 0 0
 vbias b 0 {voff}
 
 vtx tx 0 dc 0 ac 1
-xtx tx g b vdd 0 hurpi_tx_shunt
+xtx tx g b vdd 0 tx_body1 tx_body2 tx_well hurpi_tx_shunt
+xtx_wells tx_body1 tx_body2 tx_well 0 hurpi_tx_wells
 
 vrx rx 0 dc 0 ac 1
-xrx rx g vdd 0 hurpi_rx_shunt
+xrx rx g vdd 0 rx_body rx_well hurpi_rx_shunt
+xrx_wells rx_body rx_well 0 hurpi_rx_wells
 
 .control
 set num_threads=1

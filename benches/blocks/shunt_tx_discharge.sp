@@ -7,7 +7,8 @@ vsupply vdd 0 {vdd}
 vgate g 0 pwl(0 0 10n 0 11n {vdd})
 vbias b 0 pwl(0 {voff} 10n {voff} 11n 0)
 rport rf 0 50
-xshunt rf g b vdd 0 hurpi_tx_shunt
+xshunt rf g b vdd 0 body1 body2 well hurpi_tx_shunt
+xwells body1 body2 well 0 hurpi_tx_wells
 
 .control
 set num_threads=1

@@ -13,11 +13,12 @@ vbias b 0 {voff}
 bsource source 0 v={2*vinc}*min(time/5e-9, 1)*sin({omega}*time)
 rsource source rf 50
 rload rf 0 50
-xshunt rf g b vdd 0 hurpi_tx_shunt
+xshunt rf g b vdd 0 body1 body2 well hurpi_tx_shunt
+xwells body1 body2 well 0 hurpi_tx_wells
 
 .control
 set num_threads=1
-save rf xshunt.d1 xshunt.mid xshunt.s2 xshunt.gate1 xshunt.gate2 xshunt.body1 xshunt.body2 xshunt.well
+save rf xshunt.d1 xshunt.mid xshunt.s2 xshunt.gate1 xshunt.gate2 body1 body2 well
 foreach dbm 12 14 17
   alterparam power=$dbm
   reset
@@ -53,12 +54,12 @@ foreach dbm 12 14 17
   let oxide = max(-vgd1_min, -vgd2_min)
 
   * junctions, positive is forward
-  let fwd1 = v(xshunt.body1) - low1
-  let fwd2 = v(xshunt.body2) - low2
-  let rev1 = high1 - v(xshunt.body1)
-  let rev2 = high2 - v(xshunt.body2)
-  let fwdw1 = v(xshunt.body1) - v(xshunt.well)
-  let fwdw2 = v(xshunt.body2) - v(xshunt.well)
+  let fwd1 = v(body1) - low1
+  let fwd2 = v(body2) - low2
+  let rev1 = high1 - v(body1)
+  let rev2 = high2 - v(body2)
+  let fwdw1 = v(body1) - v(well)
+  let fwdw2 = v(body2) - v(well)
   meas tran fwd1_max max fwd1 from=50n to=60n
   meas tran fwd2_max max fwd2 from=50n to=60n
   meas tran rev1_max max rev1 from=50n to=60n
