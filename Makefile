@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables generated models venv clean
+.PHONY: all benches table test pytest signoff tables generated models gds core venv clean
 
 all: table
 
@@ -19,24 +19,36 @@ $(VENV)/.installed: requirements.txt
 models: venv
 	$(PYTHON) tools/junction_models.py
 
-benches: generated models
+benches: generated models core
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 table: benches
 	$(PYTHON) tools/results_table.py $(BENCHES) > doc/results_tt.md
 
-test: generated models pytest signoff
+test: generated models core pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# every configuration under signoff/
 signoff:
-	signoff run $(CONFIG)
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) ;; *) signoff run $$config || status=1 ;; esac; \
+	done; \
+	exit $$status
 
 generated: venv
 	$(PYTHON) benches/function_bursts.py
 	$(PYTHON) benches/p1db_steps.py
 	git diff --exit-code -- benches/function_bursts.inc benches/p1db_steps.inc benches/p1db_measure.inc
+
+gds: venv
+	$(PYTHON) tools/layout_core.py
+
+core: gds models
+	signoff extract signoff/hurpi_core.toml hurpi_core -D core_netlist= --to build/magic
+	$(PYTHON) tools/core_netlist.py
 
 tables: models
 	$(PYTHON) tools/sweep_shunts.py

@@ -1,7 +1,6 @@
 hurpi function: modes through the pins
 .include $ROOT/cells/hurpi.spice
 .include $ROOT/cells/hurpi_inductor.spice
-.include $ROOT/cells/hurpi_core_wires.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -45,7 +44,7 @@ xlna rx vdd 0 lna
 
 .control
 set num_threads=1
-save v(vdd) v(ant) v(tx) v(rx) v(xdut.xcore.xs_t1a.gate1) v(xdut.xcore.xs_r1a.gate) v(pa) v(antenna)
+save v(vdd) v(ant) v(tx) v(rx) v(xdut.xcore.xs_t1a_gate1) v(xdut.xcore.xs_r1a_gate) v(pa) v(antenna)
 tran 0.5n 3500n
 
 * burst amplitudes against a matched through, 1 means no loss
@@ -54,14 +53,14 @@ let through = 0.3162
 
 * both arms released at no instant, read at the near shunts' device gates
 let half = 0.5*v(vdd)[0]
-let released = (v(xdut.xcore.xs_t1a.gate1) lt half) & (v(xdut.xcore.xs_r1a.gate) lt half)
+let released = (v(xdut.xcore.xs_t1a_gate1) lt half) & (v(xdut.xcore.xs_r1a_gate) lt half)
 meas tran overlap max released from=1n to=3500n
 
 * break-before-make gaps at the tx_en edges
-meas tran tx_iso when v(xdut.xcore.xs_t1a.gate1)=$&half rise=1 from=1400n
-meas tran rx_rel when v(xdut.xcore.xs_r1a.gate)=$&half fall=1 from=1400n
-meas tran rx_iso when v(xdut.xcore.xs_r1a.gate)=$&half rise=1 from=2100n
-meas tran tx_rel when v(xdut.xcore.xs_t1a.gate1)=$&half fall=1 from=2100n
+meas tran tx_iso when v(xdut.xcore.xs_t1a_gate1)=$&half rise=1 from=1400n
+meas tran rx_rel when v(xdut.xcore.xs_r1a_gate)=$&half fall=1 from=1400n
+meas tran rx_iso when v(xdut.xcore.xs_r1a_gate)=$&half rise=1 from=2100n
+meas tran tx_rel when v(xdut.xcore.xs_t1a_gate1)=$&half fall=1 from=2100n
 let gap_to_rx = (rx_rel - tx_iso)*1e9
 let gap_to_tx = (tx_rel - rx_iso)*1e9
 let gap = gap_to_rx

@@ -1,7 +1,6 @@
 hurpi sp_tx: s-parameters in transmit mode
 .include $ROOT/cells/hurpi.spice
 .include $ROOT/cells/hurpi_inductor.spice
-.include $ROOT/cells/hurpi_core_wires.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -16,7 +16,6 @@ xlt2 txm tx hurpi_inductor l=2.4n
 xlr1 ant rxm hurpi_inductor l=3.1n
 xlr2 rxm rx hurpi_inductor l=2.0n
 
-* wire loads
-xcorewires ant txm tx rxm rx gtx btx grx vss hurpi_core_wires
+* driver wire loads, the core's wiring comes from its extraction
 xwires en tx_en gtx btx grx vss hurpi_wires
 .ends hurpi

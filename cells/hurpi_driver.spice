@@ -1,5 +1,5 @@
 .subckt hurpi_driver_inverter in out vdd vss wn=0.42 wp=0.84
-* l = 0.18 throughout, except the island diodes, because l = 0.15 leaks about 1 ua in total at ff_hot
+* l = 0.18 throughout, because l = 0.15 leaks about 1 ua in total at ff_hot
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends hurpi_driver_inverter
@@ -55,33 +55,57 @@ xrx_gate en rx_select rx_permit rx_isolate vdd vss hurpi_driver_nand3
 xrx_predrive rx_isolate rx_isolate_b vdd vss hurpi_driver_inverter wn=1 wp=2
 xrx_drive rx_isolate_b grx vdd vss hurpi_driver_inverter wn=3 wp=6
 
-* cross-coupled release, 100 kohm and 1 pf for 3 tau of the 40 ns gate networks
-xtx_permit grx tx_permit vdd vss hurpi_driver_permit
-xrx_permit gtx rx_permit vdd vss hurpi_driver_permit
+* cross-coupled release
+* 100 kohm and 1 pf permits for 3 tau of the 40 ns gate networks. the tx permit is 250 kohm
+* because the islands charge through the still conducting stacks before the tx release.
+xgrx_sense grx grx_b vdd vss hurpi_driver_inverter
+xtx_ready grx_b island_ground tx_ready vdd vss hurpi_driver_nor2
+xtx_permit tx_ready tx_permit vdd vss hurpi_driver_permit length=250
+xrx_permit island_ground rx_permit vdd vss hurpi_driver_permit
 
-* tx island bias
-xisland_predrive tx_isolate_b island_clear vdd vss hurpi_driver_inverter wn=1 wp=2
-xisland_switch island_top island_clear vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* wide short diodes: about 0.4 v each at the pull-down current
-xupper_diode island_mid island_mid island_top vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xlower_diode btx btx island_mid vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xisland_ground btx island_clear vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* island sequence
+* btx is grounded only once gtx has been high for a permit delay, so the stack gates are up
+* before the island sources fall, and a tx_en glitch shorter than that leaves the islands alone.
+* the rx release then waits another delay, so the islands fall while the rx shunts are still on
+xground_permit gtx ground_permit vdd vss hurpi_driver_permit
+* the charge starts once the rx shunt gates are up, because only the on rx shunts hold the
+* rf line at 0 v dc while the d1 islands move
+xcharge_permit grx charge_permit vdd vss hurpi_driver_permit
+xcharge_gate en tx_en charge_permit charge_b vdd vss hurpi_driver_nand3
+xisland_gate ground_permit charge_b vdd island_on vdd vss hurpi_driver_nand3
+xisland_sense island_on island_ground vdd vss hurpi_driver_inverter
+* the strong string runs from the request until about 2 us after the release,
+* long enough for the d1 islands to finish through their 60 kohm
+xstrong_timer tx_isolate_b strong_done vdd vss hurpi_driver_permit length=1000 side=30
+xstrong_gate island_ground strong_done strong vdd vss hurpi_driver_nor2
+xstrong_sense strong strong_b vdd vss hurpi_driver_inverter
 
-* island boost
-* the diodes alone leave the islands 0.3 v short after 1 us, so a follower from vdd
-* drives btx for the first 0.5 us. it settles near vdd - vt, just under v_off at tt.
-* 300 kohm and 1.8 pf, 2 tau of the 250 ns islands
-xboost_timer tx_isolate_b boost_done vdd vss hurpi_driver_permit length=300 side=30
-xboost_gate island_clear boost_done boost vdd vss hurpi_driver_nor2
-xboost vdd boost btx vss sky130_fd_pr__nfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* v_off string
+* the nfet and pfet drops cancel to first order, so v_off stays near 0.56 vdd over process and
+* temperature. the upper diode and the source follower both sit at v_off, so their body effect
+* matches, and lvt devices leave them headroom at 1.62 v and -40 c.
+* the strong resistors raise the string to tens of microamperes, their ratio trimmed so that
+* the strong and the hold levels agree within about 20 mv
+* hold string, 3.0 and 4.0 mohm for 0.15 ua at tt
+xhold_switch hold_top island_ground vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_upper hold_top upper vss sky130_fd_pr__res_high_po w=0.35 l=3000
+* strong string, 3.2 and 3.9 kohm, the 10 um switches small against them
+xstrong_switch strong_top strong_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xstrong_upper strong_top upper vss sky130_fd_pr__res_high_po w=0.69 l=6.5
+* diodes twice their followers' width, wide for headroom at the strong current
+xupper_diode upper upper center vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.18 nf=12 ad=17.4 as=18.56 pd=128.9 ps=137.8
+xlower_diode lower lower center center sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 ad=2.9 as=5.8 pd=21.2 ps=40.6
+xhold_lower lower vss vss sky130_fd_pr__res_high_po w=0.35 l=4000
+xstrong_lower lower strong_bottom vss sky130_fd_pr__res_high_po w=0.69 l=8
+xstrong_return strong_bottom strong vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* long, so that its leakage stays off the hold string
+xupper_clear upper island_ground vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* v_off pull-down, 80 um of diode-connected channel for about 75 na
-xsink1 btx btx sink1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsink2 sink1 btx sink2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsink3 sink2 btx sink3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsink4 sink3 btx sink4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsink5 sink4 btx sink5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsink6 sink5 btx sink6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsink7 sink6 btx sink7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsink8 sink7 btx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* btx followers, half the diodes' width
+xsource vdd upper btx vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.18 nf=6 ad=8.7 as=11.6 pd=64.4 ps=85.9
+xsink vss lower btx btx sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* island ground
+* 32 um, so that 196 pf of islands are down to a few millivolts within the rx permit delay
+xisland_ground btx island_ground vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.18 nf=4 ad=4.64 as=6.96 pd=37.2 ps=55.7
 .ends hurpi_driver

@@ -1,8 +1,8 @@
 .subckt hurpi_rx_shunt rf g vdd vss body well
 
-* 2.4 ohm at tt from 765 ohm um, 6.4 um fingers
-xm rf gate vss body sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=50
-+ ad=46.4 as=48.26 pd=334.5 ps=347.9
+* 2.4 ohm at tt from 765 ohm um, 32 um fingers
+xm rf gate vss body sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=10
++ ad=52.8 as=63.4 pd=323.3 ps=388
 
 * gate and body networks
 * 36 kohm, 11.5 mohm um

@@ -39,11 +39,12 @@ xbot17 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbot18 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * stack
-* 1.1 ohm each at tt from 765 ohm um, 6.8 um fingers
-xm1 d1 gate1 mid body1 sky130_fd_pr__nfet_01v8 w=680 l=0.15 nf=100
-+ ad=98.6 as=100.6 pd=709 ps=723.2
-xm2 mid gate2 s2 body2 sky130_fd_pr__nfet_01v8 w=680 l=0.15 nf=100
-+ ad=98.6 as=100.6 pd=709 ps=723.2
+* 1.1 ohm each at tt from 765 ohm um
+* 42.5 um fingers, so the extracted core holds 16 devices per stack device
+xm1 d1 gate1 mid body1 sky130_fd_pr__nfet_01v8 w=680 l=0.15 nf=16
++ ad=112.2 as=126.2 pd=685.3 ps=770.9
+xm2 mid gate2 s2 body2 sky130_fd_pr__nfet_01v8 w=680 l=0.15 nf=16
++ ad=112.2 as=126.2 pd=685.3 ps=770.9
 
 * feed-forward
 xff1 rf gate1 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
@@ -67,7 +68,9 @@ xrmid b mid vss sky130_fd_pr__res_high_po w=0.35 l=39
 xrs2 b s2 vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 
 * island discharge
-xdis s2 g vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6
+* s2 is tied to btx rather than vss, so the islands fall only when the driver grounds btx
+* after the gates are up, and they charge through the conducting stack before the release
+xdis s2 g b vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6
 + ad=5.22 as=6.96 pd=37.74 ps=50.32
 
 * deep n-well, its junctions are in hurpi_wells

@@ -2,18 +2,18 @@
 * live here and reach the bodies and wells through the core's pins
 
 .subckt hurpi_tx_wells body1 body2 well vss
-* p-well 19 x 40 um per device, four rows of 25 fingers
-xpw1 body1 well hurpi_pw2dn area=760 perim=118
-xpw2 body2 well hurpi_pw2dn area=760 perim=118
-* shared deep n-well 44 x 43 um
-xps1 vss well hurpi_ps2dn area=1892 perim=174
+* drawn p-well 11.0 x 45.3 um per device, one row of 16 fingers
+xpw1 body1 well hurpi_pw2dn area=499 perim=113
+xpw2 body2 well hurpi_pw2dn area=499 perim=113
+* drawn deep n-well 14.2 x 95.8 um, shared
+xps1 vss well hurpi_ps2dn area=1361 perim=220
 .ends hurpi_tx_wells
 
 .subckt hurpi_rx_wells body well vss
-* p-well 19 x 21 um, two rows of 25 fingers
-xpw body well hurpi_pw2dn area=399 perim=80
-* deep n-well 22 x 24 um
-xps vss well hurpi_ps2dn area=528 perim=92
+* drawn p-well 8.1 x 34.8 um, one row of 10 fingers
+xpw body well hurpi_pw2dn area=283 perim=85.9
+* drawn deep n-well 11.3 x 38.0 um
+xps vss well hurpi_ps2dn area=430.5 perim=98.7
 .ends hurpi_rx_wells
 
 .subckt hurpi_wells t1a_body1 t1a_body2 t1a_well t1b_body1 t1b_body2 t1b_well t2_body1 t2_body2 t2_well

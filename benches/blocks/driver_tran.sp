@@ -1,6 +1,5 @@
 hurpi_driver break-before-make transient
-.include header.spice
-.include ../../cells/hurpi_driver.spice
+.include $ROOT/cells/hurpi_driver.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * tx_hold=1 holds transmit from the operating point
@@ -131,8 +130,11 @@ reset
 save btx i(vdrive)
 tran 1n 2u
 meas tran voff find v(btx) at=2u
+meas tran voff_before find v(btx) at=1u
 meas tran idd_transmit avg i(vdrive) from=1u to=2u
 echo "voff_v = $&voff"
+let voff_mv_per_us = 1e3*(voff - voff_before)
+echo "voff_mv_per_us = $&voff_mv_per_us"
 let idd_transmit_ua = -1e6*idd_transmit
 echo "idd_transmit_ua = $&idd_transmit_ua"
 .endc

@@ -1,0 +1,35 @@
+hurpi core_tx: drawn core in transmit mode, insertion loss at 2.45 ghz
+.include $ROOT/cells/hurpi_wells.spice
+.include $ROOT/cells/hurpi_inductor.spice
+
+* core with its well junctions and the off-core inductors
+xcore ant txm tx rxm rx gtx btx grx vdd 0
++ t1a_body1 t1a_body2 t1a_well t1b_body1 t1b_body2 t1b_well t2_body1 t2_body2 t2_well
++ r1a_body r1a_well r1b_body r1b_well r2_body r2_well hurpi_core
+xwells t1a_body1 t1a_body2 t1a_well t1b_body1 t1b_body2 t1b_well t2_body1 t2_body2 t2_well
++ r1a_body r1a_well r1b_body r1b_well r2_body r2_well 0 hurpi_wells
+xlt1 ant txm hurpi_inductor l=3.2n
+xlt2 txm tx hurpi_inductor l=2.4n
+xlr1 ant rxm hurpi_inductor l=3.1n
+xlr2 rxm rx hurpi_inductor l=2.0n
+
+* ports 1 ant, 2 tx, 3 rx
+vant ant 0 dc 0 ac 1 portnum 1 z0 50
+vtx tx 0 dc 0 ac 1 portnum 2 z0 50
+vrx rx 0 dc 0 ac 1 portnum 3 z0 50
+
+* transmit: tx shunts off with the island at about 1 v, rx shunts on
+vdd vdd 0 {vdd}
+vgtx gtx 0 0
+vbtx btx 0 1.0
+vgrx grx 0 {vdd}
+
+.control
+set num_threads=1
+sp lin 1 2.45e9 2.45e9
+let core_tx_il_db = -db(s_2_1)
+let core_tx_iso_db = -db(s_3_2)
+echo "core_tx_il_db = $&core_tx_il_db"
+echo "core_tx_iso_db = $&core_tx_iso_db"
+.endc
+.end

@@ -41,5 +41,5 @@ shunts' well diodes taken out.
 
 Every simulation gets `.option rshunt=1e12` from the [spice] table of signoff/hurpi.toml, with which all five
 mismatch samples at tt finished under signoff. The shunts leak 1.8 pA a node at most at 1.8 V, under 1 nA in
-all, which the supply-current row can carry. ss_cold is not mended (first attempt). In both CI runs its function
-transient stopped at the bench's 15-minute limit, so the row function_corners stays on signoff/pending until a step control or a bias change removes the drift.
+all, which the supply-current row can carry. ss_cold was not mended by any of these settings. Its cause was the
+series resistance of the kit's well-junction cards, and the fix is in doc/notes/junction-series-resistance.md.

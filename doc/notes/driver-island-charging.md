@@ -2,23 +2,34 @@
 
 ## Failure
 
-With BTX fed only through the two diode-connected PMOS devices, the TX islands (three loads of 5 kohm and 50 pF in the block testbench) reached 0.20 V at 1 us and 0.53 V at 10 us after release at tt, against a V_OFF of 0.94 V.
+With BTX fed through two diode-connected pfet_01v8 devices and a 0.5 us follower boost, a probe from receive into transmit at tt read the near stack's d1 at 0.40 V 1 us after the edge and 0.73 V at 40 us, against a V_OFF of 0.94 V, with 0.36 uA still drawn at 38 to 40 us. At ff_hot the supply drew 9.3 uA over 1 to 2 us. The p1db bench starts from the transmit operating point, so the first tens of microseconds of a packet, on a weakly biased stack, were never tested.
 
 ## Cause
 
-At currents of tens of microamperes each pfet_01v8 diode (20 um / 0.15 um) drops about 0.8 V, so the pair leaves little of the 1.8 V supply to drive BTX, and the charging current is small well before BTX nears V_OFF. Close to V_OFF the pair runs in weak inversion with a slope near 130 mV per decade, and the pull-down current of about 75 nA is the only bias. The final approach therefore has a time constant of the order of 100 us on 150 pF. No class-A stage with 0.1 uA of bias can settle that load within 1 us.
+Each d1 island charges through 60 kohm into its 32.7 pF DC block, about 2 us a time constant, and the boost settled near VDD minus a threshold rather than at V_OFF. Close to V_OFF the diodes ran in weak inversion on the 75 nA pull-down, so the last 0.2 V took tens of microseconds. A class-A bias of 0.1 uA cannot settle 196 pF of islands within microseconds.
 
 ## Fix
 
-An nfet_01v8 follower (20 um / 0.18 um, gate driven to VDD) drives BTX from VDD for about 0.5 us after each TX release, then turns off. A third release-permit cell (300 kohm, 1.8 pF) times the window, and a NOR gate keeps the follower off whenever the island pull-down is on. The follower settles near VDD minus its threshold, which is just under V_OFF at tt, so the diodes and the pull-down only have to close the last 0.1 V or so at tt.
+The islands are now charged in three phases from one V_OFF string (see Driver V_OFF spread).
 
-| Corner | Island at 1 us after release (V) | V_OFF held (V) |
-|---|---|---|
-| tt | 0.82 | 0.94 |
-| ss_hot | 0.72 | 0.98 |
-| ss_cold | 0.69 | 0.61 |
-| ff_hot | 0.96 | 1.42 |
+1. Precharge. On a transmit request, once the RX shunt gates are up (one permit delay), the driver releases the BTX ground and switches low-value resistors across the string, which then carries tens of microamperes. The TX stacks are still on, and xdis ties s2 to BTX, so d1, mid and s2 of every unit follow BTX through the conducting stack. GTX falls one further permit delay (250 kohm, about 270 ns at tt) later.
+2. Strong hold. The strong resistors stay on for about 2 us after the release (a permit cell of 1 Mohm and 1.8 pF), so the d1 islands finish through their 60 kohm against a stiff BTX.
+3. Hold. The string then returns to 0.15 uA, and the followers only replace leakage.
 
-## Remaining behaviour
+The strong resistor ratio is trimmed so that the strong and the hold levels agree within about 20 mV over the corners. The island bench steps the whole switch from receive into transmit (50 ohm at TX and ANT, the LNA model at RX) and compares every island node (d1, mid and s2 of the three TX units) with the transmit operating point. island_ready_us is the time from the TX_EN edge until every node stays within 50 mV of that point. The voltages and slopes are read at 8 us.
 
-A TX_EN glitch shorter than the island discharge restarts the window while the islands are still charged. The follower then carries them above V_OFF (0.95 V at tt and 1.15 V at ff_hot, 0.9 us after a 20 ns glitch), and the 75 nA pull-down needs hundreds of microseconds to bring them back. The real TX shunt discharges its island within 30 ns, so the testbench stub, which has no discharge switch, overstates this. It should be checked again with hurpi_tx_shunt in place.
+| Corner | island_ready_us | Largest island error at 8 us (mV) | d1 slope at 8 us (mV/us) | V_OFF (V) |
+|---|---|---|---|---|
+| tt | 0.47 | 13.6 | -0.20 | 1.015 |
+| ss_hot | 0.60 | 6.0 | 0.30 | 0.903 |
+| ss_cold | 1.88 | 10.1 | 0.51 | 0.934 |
+| ff_hot | 0.38 | 14.8 | -0.68 | 1.095 |
+
+The island power bench repeats the step from receive, finds island_ready_us the same way, and then applies 14 dBm at that time (benches/island_power.sp, at ff_hot and ss_cold). The loss and the device peaks are read over 100 ns, 25 ns after the tone starts, and compared with the same tone applied from the transmit operating point.
+
+| Corner | island_ready_us | Loss at ready (dB) | Loss settled (dB) | Gate to channel (V) | Drain to source (V) | Junction, largest forward (V) |
+|---|---|---|---|---|---|---|
+| ff_hot | 0.36 | 1.576 | 1.576 | 1.59 | 0.99 | -0.53 |
+| ss_cold | 1.87 | 1.669 | 1.669 | 1.40 | 0.91 | -0.35 |
+
+The precharge and the strong hold cost charge on every entry into transmit, above the static current 392 pC at tt, 355 pC at ss_hot, 269 pC at ss_cold and 495 pC at ff_hot (island bench, entry_charge_pc). About 200 pC of that is the island charge itself. The static current in transmit is the string and follower current given in Driver V_OFF spread. The TX release now comes about 390 ns after the TX_EN edge at tt (520 ns at ss_cold) in the driver block testbench, against 110 ns before, which the settling row allows for.

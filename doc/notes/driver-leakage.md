@@ -20,3 +20,5 @@ Every device except the two island diodes uses L = 0.18 um. The ff_hot isolate c
 | ff_hot | 0.014 | 0.019 | 0.38 |
 
 Transmit current is almost all the V_OFF pull-down.
+
+The island diodes have since been replaced by the V_OFF string (see Driver V_OFF spread), so every transistor of the driver now has L = 0.18 um or longer. The driver block testbench now reads 0.05 uA in receive and isolate at ff_hot.
