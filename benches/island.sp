@@ -36,7 +36,7 @@ let idd_transmit_op_ua = 1e6*idd_op
 echo "idd_transmit_op_ua = $&idd_transmit_op_ua"
 foreach unit t1a t1b t2
   foreach node d1 mid s2
-    let final_{$unit}_{$node} = v(xdut.xcore.xs_{$unit}.{$node})
+    let final_{$unit}_{$node} = v(xdut.xcore.xs_{$unit}_{$node})
   end
 end
 
@@ -55,17 +55,17 @@ let end_time = 8u
 let slope_from = end_time - 1u
 foreach unit t1a t1b t2
   foreach node d1 mid s2
-    let error = abs(v(xdut.xcore.xs_{$unit}.{$node}) - op1.final_{$unit}_{$node})
+    let error = abs(v(xdut.xcore.xs_{$unit}_{$node}) - op1.final_{$unit}_{$node})
     let last_out = vecmax((error gt 0.05)*time)
     if last_out gt ready
       let ready = last_out
     end
-    meas tran level find v(xdut.xcore.xs_{$unit}.{$node}) at=$&end_time
+    meas tran level find v(xdut.xcore.xs_{$unit}_{$node}) at=$&end_time
     let miss = abs(level - op1.final_{$unit}_{$node})
     if miss gt end_error
       let end_error = miss
     end
-    meas tran level_before find v(xdut.xcore.xs_{$unit}.{$node}) at=$&slope_from
+    meas tran level_before find v(xdut.xcore.xs_{$unit}_{$node}) at=$&slope_from
     let slope = 1e3*(level - level_before)/1e6/(end_time - slope_from)
     echo "{$unit}_{$node}_v = $&level"
     echo "{$unit}_{$node}_mv_per_us = $&slope"

@@ -38,7 +38,7 @@ op
 let half = 0.5*v(vlogic)
 foreach unit t1a t1b t2
   foreach node d1 mid s2
-    let final_{$unit}_{$node} = v(xdut.xcore.xs_{$unit}.{$node})
+    let final_{$unit}_{$node} = v(xdut.xcore.xs_{$unit}_{$node})
   end
 end
 
@@ -54,7 +54,7 @@ meas tran edge when v(tx_en)=$&half rise=1
 let ready = edge
 foreach unit t1a t1b t2
   foreach node d1 mid s2
-    let error = abs(v(xdut.xcore.xs_{$unit}.{$node}) - op1.final_{$unit}_{$node})
+    let error = abs(v(xdut.xcore.xs_{$unit}_{$node}) - op1.final_{$unit}_{$node})
     let last_out = vecmax((error gt 0.05)*time)
     if last_out gt ready
       let ready = last_out

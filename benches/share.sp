@@ -55,10 +55,10 @@ foreach unit t1a t1b t2
 end
 echo "stack_share_pct = $&share"
 
-* island level and drift over the same window
-meas tran island_early avg v(xdut.xcore.xs_t1a_d1) from=25n to=32.5n
-meas tran island_late avg v(xdut.xcore.xs_t1a_d1) from=32.5n to=40n
-let island_slope_mv_per_us = 1e3*(island_late - island_early)/7.5e-3
+* island level and drift over two windows of 18 tone periods each, so that the swing averages out
+meas tran island_early avg v(xdut.xcore.xs_t1a_d1) from=25.306n to=32.653n
+meas tran island_late avg v(xdut.xcore.xs_t1a_d1) from=32.653n to=40n
+let island_slope_mv_per_us = 1e3*(island_late - island_early)/7.347e-3
 echo "island_v = $&island_late"
 echo "island_slope_mv_per_us = $&island_slope_mv_per_us"
 .endc

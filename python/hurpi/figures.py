@@ -112,7 +112,7 @@ def p1db(path, step, start=0.0, freq=F0, source_ohms=50.0, load_ohms=50.0, windo
     return figures
 
 
-def settle(paths, edges, tol_db=0.5, freq=F0, hold=100e-9):
+def settle(paths, edges, tol_db=0.5, freq=F0, hold=100e-9, references=None):
     """Settling after TX_EN edges, worst over the edges, in microseconds.
 
     The deck writes wrdata of the selected path's output node with a tone at
@@ -121,15 +121,21 @@ def settle(paths, edges, tol_db=0.5, freq=F0, hold=100e-9):
     `wrdata settle.txt v(rx) v(tx)`), and each edge is followed until the
     next edge or the end of the record. With several files, file k holds one
     record of one vector and edge k, followed to the end of that record.
-    The settled loss is the mean envelope loss over the last hold seconds of
-    each stretch, which must drift by no more than tol_db / 10 between its
-    halves, and the output must have stayed within tol_db of it for at least
-    hold before the stretch ends.
+
+    Without references, the settled loss is the mean envelope loss over the
+    last hold seconds of each stretch, which must drift by no more than
+    tol_db / 10 between its halves. With references, reference k is a record
+    of the same output held in edge k's target mode from its operating point,
+    and its last hold seconds give the settled loss of edge k, with the same
+    drift check. Either way the output must have stayed within tol_db of the
+    settled loss for at least hold before the stretch ends.
     """
     if isinstance(paths, (str, pathlib.Path)):
         paths = [paths]
     if len(paths) > 1 and len(paths) != len(edges):
         raise FigureError(f"{len(paths)} files for {len(edges)} edges, give one edge a file")
+    if references is not None and len(references) != len(edges):
+        raise FigureError(f"{len(references)} references for {len(edges)} edges, give one edge a reference")
 
     stretches = []
     if len(paths) == 1:
@@ -153,23 +159,51 @@ def settle(paths, edges, tol_db=0.5, freq=F0, hold=100e-9):
 
     figures = {}
     for index, (time, voltage, edge, end) in enumerate(stretches):
-        figures[f"settle_edge{index + 1}_us"] = settle_stretch(time, voltage, edge, end, tol_db, freq, hold) * 1e6
-    figures["settle_us"] = max(figures.values())
+        number = index + 1
+        reference = None
+        if references is not None:
+            reference = reference_loss(references[index], tol_db, freq, hold)
+            figures[f"settle_reference{number}_db"] = reference
+        seconds, tail = settle_stretch(time, voltage, edge, end, tol_db, freq, hold, reference)
+        figures[f"settle_edge{number}_us"] = seconds * 1e6
+        if reference is not None:
+            figures[f"settle_edge{number}_tail_db"] = tail
+    figures["settle_us"] = max(value for name, value in figures.items() if name.endswith("_us"))
     return figures
 
 
-def settle_stretch(time, voltage, edge, end, tol_db, freq, hold):
-    """Seconds from edge until the envelope loss stays within tol_db of its settled level."""
+def reference_loss(path, tol_db, freq, hold):
+    """Settled envelope loss of a record held in one mode, the mean over its last hold seconds."""
+    time, vectors, _ = wrdata.read_wrdata(path)
+    if len(vectors) != 1:
+        raise FigureError(f"{path}: {len(vectors)} vectors, a reference holds one")
+    if time[-1] - time[0] < 2 * hold:
+        raise FigureError(f"{path}: reference of {(time[-1] - time[0]) * 1e9:.1f} ns, "
+                          f"at least {2 * hold * 1e9:.1f} ns are needed")
+    centres, amplitude = settling.envelope(time, vectors[0], freq, time[-1] - 2 * hold, time[-1])
+    try:
+        return settling.settled_level(centres, settling.loss_db(amplitude), hold, tol_db / 10)
+    except settling.NotSettled as error:
+        raise settling.NotSettled(f"{path}: reference not settled: {error}") from None
+
+
+def settle_stretch(time, voltage, edge, end, tol_db, freq, hold, reference=None):
+    """Seconds from edge until the envelope loss stays within tol_db of its settled level.
+
+    Returns the seconds and the mean loss over the last hold of the stretch
+    less the settled level.
+    """
     if end - edge < 2 * hold:
         raise FigureError(f"edge at {edge:.4g} s is followed by {(end - edge) * 1e9:.1f} ns, "
                           f"at least {2 * hold * 1e9:.1f} ns are needed")
     centres, amplitude = settling.envelope(time, voltage, freq, edge, end)
     loss = settling.loss_db(amplitude)
     try:
-        settled = settling.settled_level(centres, loss, hold, tol_db / 10)
+        settled = settling.settled_level(centres, loss, hold, tol_db / 10) if reference is None else reference
         seconds = settling.settling_time(centres, loss, settled, tol_db, edge, min_hold=hold)
     except settling.NotSettled as error:
         raise settling.NotSettled(f"never settled after the edge at {edge:.6g} s: {error}") from None
+    tail = float(np.mean(loss[centres >= centres[-1] - hold])) - settled
 
     # an edge that leaves the output where it was points to a deck fault, not a fast switch
     before_start = max(time[0], edge - hold)
@@ -177,7 +211,7 @@ def settle_stretch(time, voltage, edge, end, tol_db, freq, hold):
     change = abs(float(np.mean(settling.loss_db(before))) - settled)
     if change <= tol_db:
         raise FigureError(f"edge at {edge:.4g} s changes the output by {change:.3f} dB, no transition to time")
-    return seconds
+    return seconds, tail
 
 
 def report_budget():
@@ -255,6 +289,7 @@ def main(argv=None):
     command.add_argument("--tol", type=float, default=0.5, help="band around the settled loss, dB")
     command.add_argument("--freq", type=float, default=F0)
     command.add_argument("--hold", type=float, default=100e-9, help="settled window at the end of each stretch, s")
+    command.add_argument("--reference", nargs="+", help="records held in each edge's target mode, one an edge")
 
     commands.add_parser("budget", help="error budget of the plan's network")
     args = parser.parse_args(argv)
@@ -267,7 +302,7 @@ def main(argv=None):
         elif args.command == "p1db":
             figures = p1db(args.file, args.step, args.start, args.freq, window=args.window, bound=args.bound)
         elif args.command == "settle":
-            figures = settle(args.file, args.edges, args.tol, args.freq, args.hold)
+            figures = settle(args.file, args.edges, args.tol, args.freq, args.hold, args.reference)
         else:
             figures = report_budget()
         text = format_figures(figures)
