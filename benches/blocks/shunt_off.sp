@@ -1,13 +1,15 @@
-hurpi_tx_shunt and hurpi_rx_shunt off, small signal at 2.45 ghz
+hurpi_tx_shunt and hurpi_rx_shunt off, small signal at 2.45 ghz, island bias at the driver's v_off
 .include $ROOT/cells/hurpi_tx_shunt.spice
 .include $ROOT/cells/hurpi_rx_shunt.spice
 .include $ROOT/cells/hurpi_wells.spice
-
-.param voff=1.0
+.include $ROOT/cells/hurpi_driver.spice
 
 vsupply vdd 0 {vdd}
 vgate g 0 0
-vbias b 0 {voff}
+vbias b 0 1.0
+
+* driver held in transmit, its btx is this corner's v_off
+xdriver vdd vdd driver_gtx driver_btx driver_grx vdd 0 hurpi_driver
 
 vtx tx 0 dc 0 ac 1
 xtx tx g b vdd 0 tx_body1 tx_body2 tx_well hurpi_tx_shunt
@@ -19,6 +21,10 @@ xrx_wells rx_body rx_well 0 hurpi_rx_wells
 
 .control
 set num_threads=1
+op
+let voff_v = v(driver_btx)
+echo "voff_v = $&voff_v"
+alter @vbias[dc] = $&voff_v
 ac lin 1 2.45e9 2.45e9
 let ytx = -i(vtx)
 let yrx = -i(vrx)

@@ -1,0 +1,14 @@
+"""Which tree a generated document was made from."""
+
+import pathlib
+import subprocess
+
+
+def tree(root):
+    """The commit under root, and whether tracked files differ from it."""
+    root = pathlib.Path(root)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                            text=True).stdout.strip() or "no commit"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                             capture_output=True, text=True).stdout.strip()
+    return f"the working tree over commit {commit}, with uncommitted changes" if changed else f"commit {commit}"

@@ -1,30 +1,28 @@
-# TX shunt off capacitance at ff_hot
+# TX shunt off capacitance and the finger count
 
 ## Failure
 
-The shunt_off bench, with the island bias taken from the driver at each corner, read the off capacitance of
-one hurpi_tx_shunt unit at 2.45 GHz as 129.9 fF at ff_hot, below the 130 fF lower bound of the project's row
-tx_shunt_off_capacitance. The netlists were those of the working tree at 04:22 UTC on 2026-12-24, with the well
-junctions sized from the drawn core.
+With the well junctions sized from the drawn core and the island bias taken from the driver at each corner, the
+shunt_off bench read one hurpi_tx_shunt unit at 2.45 GHz as 129.9 fF at ff_hot with 20 fingers a device, below
+the 130 fF lower bound of the row tx_shunt_off_capacitance. With 10 fingers the same unit read 185.1 fF at
+ss_hot, above the 185 fF upper bound.
 
-| Corner | V_OFF from the driver (V) | TX Cp at V_OFF (fF) | TX Cp at 1.0 V (fF) | TX Rp at V_OFF (kohm) |
-|---|---|---|---|---|
-| tt | 1.015 | 147.9 | 148.1 | 6.38 |
-| ss_hot | 0.903 | 168.3 | 166.3 | 5.74 |
-| ss_cold | 0.934 | 164.2 | 163.0 | 5.79 |
-| ff_hot | 1.096 | 129.9 | 131.2 | 6.84 |
+| Corner | V_OFF from the driver (V) | TX Cp at V_OFF, 20 fingers (fF) | TX Cp at 1.0 V, 20 fingers (fF) |
+|---|---|---|---|
+| tt | 1.015 | 147.9 | 148.1 |
+| ss_hot | 0.903 | 168.3 | 166.3 |
+| ss_cold | 0.934 | 164.2 | 163.0 |
+| ff_hot | 1.096 | 129.9 | 131.2 |
 
 ## Cause
 
-Two changes add up at ff_hot. The unit at ff_hot and 1.0 V went from 137 fF in the earlier shunt tables to
-131.2 fF on these netlists, whose well junctions follow the drawn core and are smaller than first estimated
-(493 um2 of p-well per device against 760 um2). The driver then holds the islands at 1.096 V there, and the extra 0.1 V of reverse bias on the drain and source
-junctions takes another 1.3 fF off. At the other corners the margin to the 130 to 185 fF window is at least
-16 fF. Fast transistors at -40 C and 1.98 V, a crossing outside the specification's corners, hold the islands at
-1.131 V and give 127.4 fF (Crossings, Rows).
+The drawn p-wells are smaller than first estimated (499 um2 a device against 760 um2), which takes capacitance
+off the floating-body chain, and the driver holds the islands at 1.096 V at ff_hot, whose extra reverse bias
+takes another 1.3 fF. The finger count moves the unit the other way through the drain and source perimeter and
+the p-well perimeter, so it sets where the unit sits in the window.
 
 ## Fix
 
-Not made here. The unit misses the bound by 0.1 fF. Either the row's window is moved down once the sp_tx and
-sp_rx rows at ff_hot show that the TX arm's tuning holds at 129.9 fF per unit, or V_OFF at ff_hot is brought
-back towards 1.0 V, where the unit reads 131.2 fF at ff_hot. The second does not cover the cold fast crossing.
+Each TX device is drawn with 16 fingers of 42.5 um (w = 680 um kept), and each RX device with 10 fingers of
+32 um. The schematic units read 132.7 to 172.5 fF (TX) and 115.5 to 142.3 fF (RX) over the four corners. Fewer,
+wider fingers also keep the extracted netlist small enough for the transient benches (doc/notes/extraction-time.md).
