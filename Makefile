@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables generated models gds core venv clean
+.PHONY: all benches table test pytest signoff tables crossings generated models gds core venv clean
 
 all: table
 
@@ -52,6 +52,9 @@ core: gds models
 
 tables: models
 	$(PYTHON) tools/sweep_shunts.py
+
+crossings: generated models core
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

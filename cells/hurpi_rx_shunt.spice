@@ -5,9 +5,9 @@ xm rf gate vss body sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=10
 + ad=52.8 as=63.4 pd=323.3 ps=388
 
 * gate and body networks
-* 36 kohm, 11.5 mohm um
-xrg g gate vss sky130_fd_pr__res_high_po w=0.35 l=35
-xrb body vss vss sky130_fd_pr__res_high_po w=0.35 l=35
+* 49 kohm, 15.7 mohm um, for 9 kohm off with ss and low resistors, where the device alone gives 9.9 kohm
+xrg g gate vss sky130_fd_pr__res_high_po w=0.35 l=48
+xrb body vss vss sky130_fd_pr__res_high_po w=0.35 l=48
 
 * deep n-well, its junctions are in hurpi_wells
 * 100 kohm

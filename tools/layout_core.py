@@ -25,8 +25,8 @@ RX_FINGER_W = 32.0
 # bias resistors (w, l in um)
 TX_GATE_RES = (0.69, 37)
 TX_BODY_RES = (0.69, 37)
-RX_GATE_RES = (0.35, 35)
-RX_BODY_RES = (0.35, 35)
+RX_GATE_RES = (0.35, 48)
+RX_BODY_RES = (0.35, 48)
 WELL_RES = (0.35, 99)
 LINE_RES = (0.35, 50)
 
