@@ -199,7 +199,7 @@ def netlist_values(cells=CELLS):
         inductors[frozenset((first, second))] = float(henry) * 1e-9
     for node, farad in WIRE_LINE.findall(wiring):
         wires[node] = float(farad) * 1e-15
-    for node in ("ant", "txm", "txp", "rxm"):
+    for node in ("ant", "txm", "rxm"):
         if node not in mims:
             raise BudgetError(f"hurpi_core has no shunt MIM at {node}")
     if len(inductors) != 4 or not {"ant", "txm", "txp", "rxm", "rxp"} <= set(wires):
@@ -224,7 +224,7 @@ def design(corner="tt", mim="nominal", cells=CELLS):
 
     tx_near, tx_far, rx_near, rx_far = unit("tx", 2), unit("tx", 1), unit("rx", 2), unit("rx", 1)
     tx = Arm(l_near=inductors[frozenset(("ant", "txm"))], l_far=inductors[frozenset(("txm", "tx"))],
-             c_inner=mims["txm"] + tx_near.coff + wires["txm"], c_port=mims["txp"] + tx_far.coff + wires["txp"],
+             c_inner=mims["txm"] + tx_near.coff + wires["txm"], c_port=mims.get("txp", 0.0) + tx_far.coff + wires["txp"],
              near=tx_near, far=tx_far, wire_inner=wires["txm"], wire_port=wires["txp"])
     rx = Arm(l_near=inductors[frozenset(("ant", "rxm"))], l_far=inductors[frozenset(("rxm", "rx"))],
              c_inner=mims["rxm"] + rx_near.coff + wires["rxm"], c_port=rx_far.coff + wires["rxp"],
