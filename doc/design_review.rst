@@ -3,7 +3,7 @@ Design review
 
 The plan was broken by working concrete cases through it, and each case that held is listed here with its
 fix and the run that covers it. Cases DR-1 to DR-11 come from the first review of the plan, DR-12 from a
-second one. A run named in the last column is a row of signoff/hurpi.toml unless it is called a block run.
+second one, DR-13 to DR-20 from the review of the first circuit. A run named in the last column is a row of signoff/hurpi.toml unless it is called a block run.
 What is not run yet, or not yet at every corner, is on signoff/pending.
 
 .. list-table::
@@ -89,7 +89,8 @@ What is not run yet, or not yet at every corner, is on signoff/pending.
      - low
      - One wire-load file for the core only would leave the driver and its runs to the core without load
        once the core is drawn.
-     - hurpi_core_wires (removed when the core is drawn) and hurpi_wires (driver pins and runs, kept).
+     - hurpi_core_wires left every bench once the core was drawn; the budget still reads it as its
+       pre-layout wiring line (signoff/pending budget_wiring). hurpi_wires (driver pins and runs) stays.
      - settle; function
    * - DR-11
      - medium
@@ -102,9 +103,78 @@ What is not run yet, or not yet at every corner, is on signoff/pending.
      - The nfet_01v8 model has no deep n-well terminal, so shunts drawn without the well's junctions leave
        the bodies floating ideally. The p-well to deep n-well and deep n-well to substrate junctions add
        to Coff and load the upper body.
-     - Both shunt blocks carry sky130_fd_pr__model__parasitic__diode_pw2dn and __diode_ps2dn with estimated
-       well areas. The shunt_off deck at tt, run once with the diode lines taken out, read the TX unit's off
-       capacitance as 102 fF against 155 fF with them, and the RX unit's as 111 fF against 121 fF. The core's
-       MIMs are tuned with the junctions in. Whether the extracted netlist holds the same junctions is checked
-       once the core is drawn.
-     - shunt_off rows tx_shunt_off_capacitance and rx_shunt_off_capacitance; drawn core on signoff/pending
+     - Each shunt unit brings out its bodies and well, and hurpi_wells holds their pw2dn and ps2dn junctions
+       with estimated well areas, as project copies of the kit's cards with rs = 0 (DR-13). The shunt_off
+       deck at tt, run once with the diode lines taken out, read the TX unit's off capacitance as 102 fF
+       against 155 fF with them, and the RX unit's as 111 fF against 121 fF. Magic extracts no pw2dn
+       junction, so the simulated core is the extraction without its well capacitors plus hurpi_wells
+       (doc/notes/core-wiring-detune.md); the junctions bench compares the project's cards with the kit's.
+     - shunt_off rows tx_shunt_off_capacitance and rx_shunt_off_capacitance; junctions rows
+       pw2dn_card_capacitance, ps2dn_card_capacitance, pw2dn_card_leakage and ps2dn_card_leakage
+   * - DR-13
+     - high
+     - At ss_cold the whole-circuit transient crawled at femtosecond steps while the TX islands charged and
+       stopped at its 15-minute limit, so the switch was not shown to work at the slow cold corner.
+     - The kit's well-junction cards carry rs of 900e-12 over an area of 1e12, which ngspice turns into a
+       series resistance of about 1e-12 ohm. The project uses copies of the cards with rs = 0, written by
+       tools/junction_models.py from the kit's file, and the LNA's ESD pair runs with rs_int = 0. Capacitance
+       and reverse current are unchanged (doc/notes/junction-series-resistance.md).
+     - function_corners at all four corners; junctions rows
+   * - DR-14
+     - high
+     - V_OFF read 0.61 V at ss_cold and 1.42 V at ff_hot, so a TX device saw 2.11 V gate to channel at 17 dBm
+       at ff_hot, above the 1.98 V rating.
+     - V_OFF is a fraction of VDD from a string of low-threshold diodes with a strong phase after each
+       release and a hold phase after it (doc/notes/driver-voff-spread.md).
+     - tx_island_bias at every corner, tx_island_bias_mismatch; p1db rows tx_device_gate_14dbm,
+       tx_device_drain_14dbm, and the stretch rows tx_device_gate_17dbm and tx_device_drain_17dbm
+   * - DR-15
+     - high
+     - Each d1 island charged through 60 kohm into its DC block and was still 0.2 V short of V_OFF 40 us
+       after the edge, while p1db starts with the islands at V_OFF.
+     - The island sequence charges the islands through the strong V_OFF phase before the hold phase
+       (doc/notes/driver-island-charging.md). Full power is allowed from island_ready_us; the datasheet
+       is not written yet.
+     - island_ready at every corner; island_power rows ready_power_gate, ready_power_drain and
+       ready_power_loss at ff_hot and ss_cold, 14 dBm applied at island_ready_us after an entry from receive
+   * - DR-16
+     - medium
+     - The island discharge switch and BTX's ground followed GTX directly, so s2 fell in about 1 ns while the
+       gates rose in about 20 ns, and M2 carried 2.2 to 2.4 V drain to source with 14 dBm on the path.
+     - The driver grounds the island only once the stack's gates are up (doc/notes/island-discharge-order.md).
+       With EN dropped mid-packet the gate of M1 still reads about VDD plus the swing against its channel,
+       which en_drop_gate prints and signoff/pending lists.
+     - glitch rows glitch_drain, glitch_gate, en_drop_drain and en_drop_gate at ff_hot
+   * - DR-17
+     - medium
+     - The settled loss was the tail of the same 1.05 us record, so a drift slower than 1 dB/us passed as
+       settled.
+     - Each edge's reference is a run of the same deck held in the target mode from its operating point. The
+       record runs 1.2 us past the edge, so output that is still off its reference after the 1 us limit
+       reads as late or as never settled. The island level and slope are printed beside each record.
+     - settle at every corner; tests/test_settling.py
+   * - DR-18
+     - medium
+     - The p1db stress figures were taken at a 20 ps step, which moved the junction figures, and the shunt
+       tables held V_OFF at 1.0 V at every corner.
+     - A step study at 2 to 20 ps, outside CI (doc/p1db_step_study.rst): the compression holds within
+       0.02 dB and the gate-to-channel peak falls as the step shrinks, so the gated figures at 20 ps are upper
+       bounds and CI keeps 20 ps. The junction figures and DC levels do not converge with the step and are
+       printed, not gated. The shunt tables and the shunt_off bench run at each corner's own V_OFF from the
+       driver.
+     - p1db; shunt_off; `make tables`; tools/p1db_step_study.py
+   * - DR-19
+     - low
+     - idd_ua was read 2 to 3 us after entering transmit, mostly island charge, and 12 uA flowed while
+       transmitting at 14 dBm.
+     - Each mode's static current is read from a run that starts at its operating point, with the island
+       level and slope printed; the charge per entry is printed. The 12 uA flowed through the deep n-well
+       resistors into wells pumped by the junction cards' series resistance and went with DR-13's fix
+       (doc/notes/idd-transmit-14dbm.md).
+     - idd (idd_ua, idd_charge_nc, idd_tx_14dbm_ua, idd_entry_14dbm_ua)
+   * - DR-20
+     - medium
+     - .ci/run installed Python packages into the system interpreter, which fails on an externally managed
+       interpreter.
+     - A virtual environment under build/venv, made by the Makefile and used by `make`, `make test` and CI.
+     - .ci/run on a fresh clone
