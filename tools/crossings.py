@@ -165,7 +165,7 @@ def main(argv=None):
                "--out", str(OUT.relative_to(ROOT))]
     text = " ".join(command)
     print(text, flush=True)
-    tree = provenance.tree(ROOT)
+    tree = provenance.tree(ROOT, args.output)
     start = time.monotonic()
     day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

@@ -363,7 +363,7 @@ def main(argv=None):
             raise SystemExit(f"sweep_shunts: no corner {corner} in {LIMITS.relative_to(ROOT)}")
     CONFIG.parent.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text(CONFIG_TEXT)
-    tree = provenance.tree(ROOT)
+    tree = provenance.tree(ROOT, args.output)
     results = sweep(CONFIG, args.corner or corners, args.jobs)
     version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     match = re.search(r"ngspice-(\d+)", version)
