@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables crossings generated models gds core venv clean
+.PHONY: all benches table test pytest signoff tables crossings picture generated models gds core venv clean
 
 all: table
 
@@ -55,6 +55,9 @@ tables: models
 
 crossings: generated models core
 	$(PYTHON) tools/crossings.py
+
+picture: gds
+	klayout -zz -r tools/layout_png.py
 
 clean:
 	rm -rf build

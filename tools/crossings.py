@@ -11,6 +11,7 @@ import sys
 import time
 
 from hurpi import provenance
+from hurpi.rst import table
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "crossings"
@@ -44,15 +45,6 @@ def config_text():
                   f'res = "{rescap}"', f'cap = "{rescap}"', ""]
     lines += ["[[bench]]", 'name = "driver_tran"', 'deck = "benches/blocks/driver_tran.sp"', "minutes = 10", ""]
     return "\n".join(lines)
-
-
-def table(header, rows):
-    cells = [header] + [[str(item) for item in row] for row in rows]
-    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in cells[1:]]
-    return "\n".join(lines + [rule])
 
 
 def read_rows():

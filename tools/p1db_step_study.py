@@ -12,13 +12,14 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
 from hurpi import compression, wrdata  # noqa: E402
+from p1db_steps import DEVICES, UNITS, amplitude, device_voltages  # noqa: E402
 
 FREQUENCY = 2.45e9
 # power (dBm), start and end of its step (ns)
 STEPS = [(0, 0, 150), (14, 150, 550), (17, 550, 950)]
-UNITS = ["s_t1a", "s_t1b", "s_t2"]
-DEVICES = [("m1", "d1", "mid", "gate1", "body1"), ("m2", "mid", "s2", "gate2", "body2")]
 LEVELS = [("island_d1", "xdut.xcore.xs_t1a_d1"), ("island_mid", "xdut.xcore.xs_t1a_mid"),
           ("island_s2", "xdut.xcore.xs_t1a_s2"), ("body1", "xdut.t1a_body1"), ("body2", "xdut.t1a_body2"),
           ("gate1", "xdut.xcore.xs_t1a_gate1"), ("well", "xdut.t1a_well")]
@@ -26,14 +27,6 @@ LEVELS = [("island_d1", "xdut.xcore.xs_t1a_d1"), ("island_mid", "xdut.xcore.xs_t
 FROZEN = [ROOT / "cells" / f"{name}.spice" for name in
           ("hurpi", "hurpi_inductor", "hurpi_wells", "hurpi_wires")] + [ROOT / "benches" / "lna.inc"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
-
-
-def amplitude(power_dbm):
-    return (8 * 50 * 1e-3 * 10 ** (power_dbm / 10)) ** 0.5
-
-
-def larger(first, second):
-    return f"0.5*(({first}) + ({second}) + abs(({first}) - ({second})))"
 
 
 def deck(step_ps, frozen, method="trap"):
@@ -75,16 +68,7 @@ def deck(step_ps, frozen, method="trap"):
              f"tran {min(step_ps, 10)}p {STEPS[-1][2]}n 0 {step_ps}p",
              "wrdata p1db_study.txt v(ant_out) v(pa)"]
     for unit in UNITS:
-        node = f"xdut.xcore.x{unit}"
-        lines.append(f"let {unit}_stack = v({node}_d1) - v({node}_s2)")
-        for device, drain, source, gate, body in DEVICES:
-            name = f"{unit}_{device}"
-            drain_v, source_v = f"v({node}_{drain})", f"v({node}_{source})"
-            gate_v, body_v = f"v({node}_{gate})", f"v(xdut.{unit[2:]}_{body})"
-            lines += [f"let {name}_vds = {drain_v} - {source_v}",
-                      f"let {name}_vgc = {larger(f'abs({gate_v} - {drain_v})', f'abs({gate_v} - {source_v})')}",
-                      f"let {name}_vjds = {larger(f'{body_v} - {drain_v}', f'{body_v} - {source_v}')}",
-                      f"let {name}_vj = {larger(f'{name}_vjds', f'{body_v} - v(xdut.{unit[2:]}_well)')}"]
+        lines += device_voltages(unit)
     for power, start, stop in STEPS[1:]:
         window = f"from={stop - 100}n to={stop}n"
         for unit in UNITS:

@@ -13,6 +13,7 @@ import time
 import tomllib
 
 from hurpi import provenance
+from hurpi.rst import table
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "hurpi.limits.toml"
@@ -235,15 +236,6 @@ def sweep(config, corners, jobs):
             raise SystemExit(f"sweep_shunts: {path} is missing after the run")
         results[corner] = json.loads(path.read_text())
     return results
-
-
-def table(header, rows):
-    cells = [header] + [[str(item) for item in row] for row in rows]
-    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in cells[1:]]
-    return "\n".join(lines + [rule])
 
 
 def page(results, version, day, tree):
