@@ -48,7 +48,23 @@ xselect tx_en rx_select vdd vss hurpi_driver_inverter
 * tx arm gate
 xtx_gate en tx_en tx_permit tx_isolate vdd vss hurpi_driver_nand3
 xtx_predrive tx_isolate tx_isolate_b vdd vss hurpi_driver_inverter wn=1 wp=2
-xtx_drive tx_isolate_b gtx vdd vss hurpi_driver_inverter wn=4 wp=8
+xtx_drive tx_isolate_b gtx gate_top vss hurpi_driver_inverter wn=4 wp=8
+
+* tx gate level
+* the tx stack gates sit at 0.97 vdd when on. with the tx port driven, the far stack's
+* gate-to-channel peak is the gate level plus half its drain-to-source swing, about 40 mv at 14 dbm.
+* a 16 mohm divider holds the level in every mode, 0.11 ua at tt, and a 114 kohm divider of the
+* same ratio charges the gates for about 1 us after each isolate. its lower resistor is trimmed
+* for the switches, so that both levels agree within 1 mv
+xgate_timer tx_isolate gate_done vdd vss hurpi_driver_permit length=1000
+xgate_strong_gate tx_isolate_b gate_done gate_strong vdd vss hurpi_driver_nor2
+xgate_strong_sense gate_strong gate_strong_b vdd vss hurpi_driver_inverter
+xgate_hold_upper vdd gate_top vss sky130_fd_pr__res_high_po w=0.35 l=480
+xgate_hold_lower gate_top vss vss sky130_fd_pr__res_high_po w=0.35 l=15520
+xgate_strong_switch gate_strong_top gate_strong_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 ad=2.9 as=5.8 pd=21.2 ps=40.6
+xgate_strong_upper gate_strong_top gate_top vss sky130_fd_pr__res_high_po w=0.69 l=5.3
+xgate_strong_lower gate_top gate_strong_bottom vss sky130_fd_pr__res_high_po w=0.69 l=220
+xgate_strong_return gate_strong_bottom gate_strong vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * rx arm gate
 xrx_gate en rx_select rx_permit rx_isolate vdd vss hurpi_driver_nand3

@@ -142,8 +142,9 @@ What is not run yet, or not yet at every corner, is on signoff/pending.
      - The island discharge switch and BTX's ground followed GTX directly, so s2 fell in about 1 ns while the
        gates rose in about 20 ns, and M2 carried 2.2 to 2.4 V drain to source with 14 dBm on the path.
      - The driver grounds the island only once the stack's gates are up (doc/notes/island-discharge-order.md).
-       With EN dropped mid-packet the gate of M1 still reads about VDD plus the swing against its channel,
-       which en_drop_gate prints and signoff/pending lists.
+       With EN dropped mid-packet the far stack shorts the PA, and its gates at VDD read 2.02 V against
+       the channel. The TX output stage now drives the gates to 0.97 VDD, from a divider held in every mode
+       (doc/notes/en-drop-gate-oxide.md).
      - glitch rows glitch_drain, glitch_gate, en_drop_drain and en_drop_gate at ff_hot
    * - DR-17
      - medium
