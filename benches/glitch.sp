@@ -3,6 +3,7 @@ hurpi glitch: tx_en glitches and an en drop while transmitting 14 dbm
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
+.include $ROOT/benches/transmit_nodeset.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/lna.inc
 

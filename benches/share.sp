@@ -2,6 +2,7 @@ hurpi share: stack swing share at 12 dbm in transmit
 .include $ROOT/cells/hurpi.spice
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wires.spice
+.include $ROOT/benches/transmit_nodeset.inc
 .include $ROOT/cells/hurpi_wells.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/lna.inc

@@ -3,6 +3,7 @@ hurpi sp_tx: s-parameters in transmit mode
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
+.include $ROOT/benches/transmit_nodeset.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * switch, ports 1 ant, 2 tx, 3 rx

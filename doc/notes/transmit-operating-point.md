@@ -1,0 +1,25 @@
+# Transmit operating point under mismatch
+
+## Failure
+
+The island bench at tt with five mismatch samples read V_OFF at the transmit operating point as 0.930 V in
+sample 1 and 1.015 to 1.018 V in the others, and island_ready_us as 1000 (never ready) in sample 1, because
+the transient after the entry settled near 1.027 V, 97 mV from that operating point. Sample 2 read 23.3 uA
+of supply current at the operating point against 0.33 uA in the others. The run was `signoff sim
+signoff/hurpi.toml island --corner tt` on the working tree at 06:55 UTC on 2026-12-24 (commit 4d1d60b with
+the 0.97 VDD TX gate level).
+
+## Cause
+
+In transmit the BTX followers both sit in weak inversion and hold BTX and the nine island nodes with
+nanoamperes, so the Newton iteration of the operating point starts far from a solution. Under signoff's
+ngspice settings (ngbehavior=hsa) the gmin and source stepping of sample 1 failed, and the transient op
+that ngspice falls back to stopped with the islands still charging. The same deck run without signoff's
+settings converged directly to 1.0125 V, so the reading depended on the solver's path, not on the circuit.
+
+## Fix
+
+benches/transmit_nodeset.inc starts the operating point with BTX and the islands at 1 V, and every testbench
+that starts in transmit includes it (island, p1db, glitch, share, sp_tx). A nodeset only seeds the first
+iterations, so the solution is still the circuit's own. With it, all five samples converged without a
+fallback to 1.0150 to 1.0178 V at 0.33 to 0.34 uA, and island_ready_us read 0.45 to 0.50 us over the samples.
