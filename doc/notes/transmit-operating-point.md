@@ -19,7 +19,16 @@ settings converged directly to 1.0125 V, so the reading depended on the solver's
 
 ## Fix
 
-benches/transmit_nodeset.inc starts the operating point with BTX and the islands at 1 V, and every testbench
-that starts in transmit includes it (island, p1db, glitch, share, sp_tx). A nodeset only seeds the first
-iterations, so the solution is still the circuit's own. With it, all five samples converged without a
-fallback to 1.0150 to 1.0178 V at 0.33 to 0.34 uA, and island_ready_us read 0.45 to 0.50 us over the samples.
+benches/transmit_nodeset.inc starts the operating point from the transmit state: BTX and the islands at
+0.56 VDD, the V_OFF string at its levels, GTX at 0 and GRX and the TX gate level at their rails. Every
+testbench that starts in transmit includes it (island, p1db, glitch, share, sp_tx), and the function
+testbench, which starts in isolate, includes benches/isolate_nodeset.inc. A nodeset only seeds the first
+iterations, so the solution is still the circuit's own.
+
+A first version seeded only BTX and the islands at 1 V. In the CI run of commit 0c402b0 the share testbench's
+sample 4 and the function testbench's sample 1 still fell back to a transient op, which signoff noted, and
+share's sample 4 read its island at 1.021 V against 1.014 to 1.016 V in the others. With the full seeds, the
+island, share and function testbenches at tt with five samples, and island at ff_hot with five samples, ran
+with no fallback (`signoff sim signoff/hurpi.toml BENCH --corner CORNER` on the working tree at 07:10 UTC on
+2026-12-24). V_OFF read 1.0150 to 1.0178 V at tt and 1.0951 to 1.0979 V at ff_hot, island_ready_us 0.46 us
+at tt, and share's islands 1.0136 to 1.0164 V.
