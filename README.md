@@ -29,7 +29,68 @@ inductors of Q = 10 lose more than the 2.0 dB that the specification allows, so 
 
 ## Results
 
-RESULTS
+All figures come from one `.ci/run` of commit 50ccd8d on 2026-12-24 in a fresh clone with an empty HOME
+(`signoff run signoff/hurpi.toml` and `signoff run signoff/hurpi_core.toml`). Every testbench of the switch
+simulates the extracted core (Magic, capacitance only, with hurpi_wells for the well junctions), the
+schematic driver and the lumped inductor models. The shunt-unit rows (off capacitance and resistance) are
+block runs of the schematic units. Corners are those of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V,
+85 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| TX insertion loss at 2.45 GHz (dB) | at most 2.0 | 1.545 | 1.616 | 1.574 | 1.572 |
+| TX-to-RX isolation, 2.40 to 2.48 GHz (dB) | at least 30 | 56.4 | 50.9 | 56.8 | 54.6 |
+| RX insertion loss at 2.45 GHz (dB) | at most 2.0 | 1.361 | 1.468 | 1.425 | 1.368 |
+| Return loss in transmit mode (dB) | at most -10 | -16.6 | -19.4 | -19.7 | -14.2 |
+| Return loss in receive mode (dB) | at most -10 | -21.9 | -16.9 | -16.9 | -16.5 |
+| TX input P1dB (dBm) | at least 14 (stretch 17) | 22 or more | 22 or more | 22 or more | 22 or more |
+| Largest device share of a stack's swing at 12 dBm (%) | stretch, at most 60 | 50.2 | 50.4 | 50.2 | 50.2 |
+| Settling after a TX_EN edge (us) | at most 1 | 0.396 | 0.518 | 0.530 | 0.308 |
+| Supply current, worse mode (uA) | at most 1, tt only | 0.333 | | | |
+| Function through the pins, routed | 1 | 1 in 5 of 5 samples, 1 | 1 | 1 | 1 |
+| Model, logic and flow rows | | not built, on signoff/pending | | | |
+
+P1dB is a lower bound at every corner. The sweep ends at 22 dBm, where the gain has fallen by less than
+0.01 dB (doc/notes/p1db-above-sweep.md). The project's own rows of the same run:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| V_OFF at the transmit operating point (V) | 0.9 to 1.1 | 1.015 (1.015 to 1.018 over 5 samples) | 0.902 | 0.934 | 1.095 |
+| island_ready_us after an entry into transmit (us) | at most 10 | 0.46 | 0.63 | 1.55 | 0.37 |
+| Peak gate-to-channel of a TX device at 14 dBm (V) | at most 1.98 | 1.447 | 1.321 | 1.358 | 1.550 |
+| Peak drain-to-source of a TX device at 14 dBm (V) | at most 1.98 | 0.845 | 0.827 | 0.815 | 0.885 |
+| Peak gate-to-channel at 17 dBm (V) | stretch, at most 1.98 | 1.635 | 1.504 | 1.539 | 1.747 |
+| Peak drain-to-source at 17 dBm (V) | stretch, at most 1.98 | 1.201 | 1.163 | 1.155 | 1.255 |
+| 14 dBm at island_ready_us after receive: gate, drain (V), loss (dB) | 1.98, 1.98, 2.0 | | | 1.359, 0.860, 1.625 | 1.570, 0.929, 1.599 |
+| TX_EN glitches at 14 dBm: gate, drain (V) | at most 1.98 | | | | 1.577, 1.230 |
+| EN drop at 14 dBm: gate, drain (V) | at most 1.98 | | | | 1.875, 1.228 |
+| Break-before-make gap at the near shunts' gates (ns) | at least 20 | 229 to 234 over 5 samples | | | |
+| TX unit off capacitance (fF) | 130 to 185 | 151.3 | 172.5 | 168.3 | 132.7 |
+| RX unit off capacitance (fF) | 100 to 145 | 126.4 | 142.4 | 135.1 | 115.6 |
+| TX unit off parallel resistance (kohm) | at least 4.5 | 6.37 | 5.69 | 5.76 | 6.86 |
+| RX unit off parallel resistance (kohm) | at least 9 | 12.23 | 9.30 | 10.06 | 15.83 |
+| Drawn core alone, TX loss with ideal ports (dB) | at most 2.0 | 1.546 | 1.614 | 1.573 | 1.574 |
+
+Figures printed beside the rows in the same run:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| break-before-make gap (ns) | 231.9 | 305.5 | 316.9 | 177.7 |
+| worst routed path loss in the function testbench (dB) | 1.57 | 1.73 | 1.65 | 1.62 |
+| RF line DC level in receive mode (mV) | -1.5 | -1.4 | -1.4 | -1.6 |
+| d1 island 1.2 us after an entry into transmit (V), its slope (V/us) | 0.992, 0.015 | 0.859, 0.012 | 0.874, 0.015 | 1.082, 0.018 |
+| supply current in transmit, receive and isolate (uA) | 0.333, 0.114, 0.114 | | | |
+| supply current at 14 dBm from the transmit operating point (uA) | 0.348 | | | |
+| charge drawn by one entry into transmit (nC) | 0.41 | | | |
+
+The supply current is within its row but above 0.1 uA, because the TX gate-level divider draws 0.11 uA in
+every mode (doc/notes/en-drop-gate-oxide.md). The layout configuration passed DRC (KLayout and Magic), LVS
+and extraction, and its planted layout fault failed LVS as it must. The crossings of the ranges outside CI
+are in doc/crossings.rst.
+
+CI took 415 s on 8 cores. The transients add up to about 39 minutes of simulator time (each run's duration
+with eight running at once), most of it the four settle runs of about 5 minutes each. CI was not run on a
+2-core machine. Scaled from these durations it would need about 25 minutes, within its 120-minute limit.
 
 ## Use
 
