@@ -157,7 +157,7 @@ both well junctions of every unit on the kit's cards with rs = 0 (doc/notes/junc
 |---|---|
 | cells | one SPICE subcircuit a block: hurpi (top), hurpi_core, hurpi_tx_shunt, hurpi_rx_shunt, hurpi_wells, hurpi_driver, hurpi_inductor, hurpi_wires, and hurpi_core_wires (pre-layout wire estimate, read only by the budget) |
 | benches | ngspice testbenches of the rows, block testbenches under benches/blocks, and their generators |
-| python/hurpi | measurement code: Touchstone, loss, isolation, return loss, P1dB, settling, error budget |
+| python/hurpi | measurement code: Touchstone, loss, isolation, return loss, P1dB, settling, error budget, and the tables and tree line of the generated pages |
 | tools | the layout script, the extraction's netlist filter, the junction cards, the shunt tables, the crossings and the step study |
 | tests | tests of the measurement code, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | the configurations, the locked limits and the pending list |
