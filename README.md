@@ -88,9 +88,10 @@ every mode (doc/notes/en-drop-gate-oxide.md). The layout configuration passed DR
 and extraction, and its planted layout fault failed LVS as it must. The crossings of the ranges outside CI
 are in doc/crossings.rst.
 
-CI took 415 s on 8 cores. The transients add up to about 39 minutes of simulator time (each run's duration
-with eight running at once), most of it the four settle runs of about 5 minutes each. CI was not run on a
-2-core machine. Scaled from these durations it would need about 25 minutes, within its 120-minute limit.
+CI took 415 s on 8 cores. A `.ci/run` of commit b13e1fb, which differs from 50ccd8d in documents only, held
+to two cores of this machine with `taskset -c 0,1` took 1109 s, within the 120-minute limit, and printed the
+same figures. Most of the simulator time
+is the four settle runs, of about 5 minutes each with eight runs at once.
 
 ## Use
 
