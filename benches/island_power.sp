@@ -3,6 +3,7 @@ hurpi island power: 14 dbm applied once the islands are ready after receive
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
+.include $ROOT/benches/transmit_nodeset.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/lna.inc
 

@@ -21,7 +21,7 @@ settings converged directly to 1.0125 V, so the reading depended on the solver's
 
 benches/transmit_nodeset.inc starts the operating point from the transmit state: BTX and the islands at
 0.56 VDD, the V_OFF string at its levels, GTX at 0 and GRX and the TX gate level at their rails. Every
-testbench that starts in transmit includes it (island, p1db, glitch, share, sp_tx), and the function
+testbench that starts in transmit includes it (island, island_power, p1db, glitch, share, sp_tx), and the function
 testbench, which starts in isolate, includes benches/isolate_nodeset.inc. A nodeset only seeds the first
 iterations, so the solution is still the circuit's own.
 
