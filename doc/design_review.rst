@@ -5,7 +5,7 @@ The plan was broken by working concrete cases through it, and each case that hel
 fix and the run that covers it. Cases DR-1 to DR-11 come from the first review of the plan, DR-12 from a
 second one, DR-13 to DR-20 from the review of the first circuit. A run named in the last column is a row of
 signoff/hurpi.toml unless it is called a block run, and every such row that is built was met at its corners in the CI run of
-commit 50ccd8d on 2026-12-24, on the extracted core (README, Results). What is not built yet is on
+commit aefb8d1 on 2026-12-24, on the extracted core (README, Results). What is not built yet is on
 signoff/pending.
 
 .. list-table::

@@ -29,7 +29,7 @@ inductors of Q = 10 lose more than the 2.0 dB that the specification allows, so 
 
 ## Results
 
-All figures come from one `.ci/run` of commit 50ccd8d on 2026-12-24 in a fresh clone with an empty HOME
+All figures come from one `.ci/run` of commit aefb8d1 on 2026-12-24 in a fresh clone with an empty HOME
 (`signoff run signoff/hurpi.toml` and `signoff run signoff/hurpi_core.toml`). Every testbench of the switch
 simulates the extracted core (Magic, capacitance only, with hurpi_wells for the well junctions), the
 schematic driver and the lumped inductor models. The shunt-unit rows (off capacitance and resistance) are
@@ -61,7 +61,7 @@ P1dB is a lower bound at every corner. The sweep ends at 22 dBm, where the gain 
 | Peak drain-to-source of a TX device at 14 dBm (V) | at most 1.98 | 0.845 | 0.827 | 0.815 | 0.885 |
 | Peak gate-to-channel at 17 dBm (V) | stretch, at most 1.98 | 1.635 | 1.504 | 1.539 | 1.747 |
 | Peak drain-to-source at 17 dBm (V) | stretch, at most 1.98 | 1.201 | 1.163 | 1.155 | 1.255 |
-| 14 dBm at island_ready_us after receive: gate, drain (V), loss (dB) | 1.98, 1.98, 2.0 | | | 1.359, 0.860, 1.625 | 1.570, 0.929, 1.599 |
+| 14 dBm at island_ready_us after receive: gate, drain (V), loss (dB) | 1.98, 1.98, 2.0 | | | 1.359, 0.860, 1.625 | 1.571, 0.916, 1.599 |
 | TX_EN glitches at 14 dBm: gate, drain (V) | at most 1.98 | | | | 1.577, 1.230 |
 | EN drop at 14 dBm: gate, drain (V) | at most 1.98 | | | | 1.875, 1.228 |
 | Break-before-make gap at the near shunts' gates (ns) | at least 20 | 229 to 234 over 5 samples | | | |
@@ -88,9 +88,9 @@ every mode (doc/notes/en-drop-gate-oxide.md). The layout configuration passed DR
 and extraction, and its planted layout fault failed LVS as it must. The crossings of the ranges outside CI
 are in doc/crossings.rst.
 
-CI took 415 s on 8 cores. A `.ci/run` of commit b13e1fb, which differs from 50ccd8d in documents only, held
-to two cores of this machine with `taskset -c 0,1` took 1109 s, within the 120-minute limit, and printed the
-same figures. Most of the simulator time
+CI took 383 s on 8 cores. A `.ci/run` of the earlier commit b13e1fb, whose testbenches differ only in the
+operating-point seed of island_power, held to two cores of this machine with `taskset -c 0,1` took 1109 s,
+within the 120-minute limit. Most of the simulator time
 is the four settle runs, of about 5 minutes each with eight runs at once.
 
 ## Use
