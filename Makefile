@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables crossings picture generated models gds core venv clean
+.PHONY: all benches table test pytest signoff tables crossings picture budget generated models gds core venv clean
 
 all: table
 
@@ -55,6 +55,10 @@ tables: models
 
 crossings: generated models core
 	$(PYTHON) tools/crossings.py
+
+# the body-resistor line of the schematic core, against the extraction's in the budget testbench of signoff run
+budget: generated models core
+	signoff sim $(CONFIG) budget --corner tt,ss_hot --schematic -j 2 --out build/budget_schematic
 
 picture: gds
 	klayout -zz -r tools/layout_png.py

@@ -100,28 +100,3 @@ def test_budget_command_prints_phase_and_textbook(capsys):
     assert float(printed["ss_hot_high_tx_il_db"]) < 2.0
     for name in ("tt_nominal_iso_db", "split_tx_ss_hot_high_ron_db", "textbook_ideal_low_il_db"):
         assert name in printed
-
-
-def test_design_reads_the_netlist(tmp_path):
-    (tmp_path / "hurpi_core.spice").write_text(
-        "xc_ant1 ant vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n"
-        "xc_ant2 ant vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n"
-        "xc_txm txm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=10\n"
-        "xc_txp txp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8\n"
-        "xc_rxm rxm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=20\n")
-    (tmp_path / "hurpi.spice").write_text(
-        "xlt1 ant txm hurpi_inductor l=3.2n\nxlt2 txm tx hurpi_inductor l=2.4n\n"
-        "xlr1 ant rxm hurpi_inductor l=3.1n\nxlr2 rxm rx hurpi_inductor l=2.0n\n")
-    (tmp_path / "hurpi_core_wires.spice").write_text(
-        "c_ant ant vss 40f\nc_txm txm vss 35f\nc_txp txp vss 30f\nc_rxm rxm vss 35f\nc_rxp rxp vss 30f\n")
-    mims, inductors, wires = budget.netlist_values(tmp_path)
-    assert mims["ant"] == pytest.approx(2 * (800e-15 + 12e-15))
-    assert mims["txm"] == pytest.approx(mims["rxm"]) == pytest.approx(400e-15 + 9e-15)
-    assert inductors[frozenset(("txm", "tx"))] == pytest.approx(2.4e-9)
-    net = budget.design("tt", cells=tmp_path)
-    # the near stack is two units: half the unit's ron, twice its coff
-    assert net.tx.near.ron == pytest.approx(net.tx.far.ron / 2)
-    assert net.tx.c_inner == pytest.approx(mims["txm"] + 2 * 155e-15 + 35e-15)
-    (tmp_path / "hurpi_core.spice").write_text("xc_ant1 ant vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n")
-    with pytest.raises(budget.BudgetError, match="no shunt MIM at txm"):
-        budget.design("tt", cells=tmp_path)

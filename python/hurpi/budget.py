@@ -168,68 +168,23 @@ def plan(corner="tt", mim="nominal"):
 
 
 CELLS = pathlib.Path(__file__).resolve().parents[2] / "cells"
-
-# shunt units at 2.45 GHz from doc/shunt_tables.rst (make tables):
-# on series r and x (dc blocks included), off parallel r and c
-UNITS = {
-    "tt": {"tx": (2.40, -3.95, 6.54e3, 155e-15), "rx": (2.37, -0.01, 12.77e3, 121e-15)},
-    "ss_hot": {"tx": (3.21, -3.55, 5.96e3, 174e-15), "rx": (3.32, -0.03, 10.08e3, 135e-15)},
-    "ff_hot": {"tx": (2.68, -4.46, 4.89e3, 137e-15), "rx": (2.64, -0.01, 19.43e3, 111e-15)},
-}
-MIM_AREA = 2.0e-15
-MIM_EDGE = 0.15e-15
-MIM_LINE = re.compile(r"^x\S+\s+(\S+)\s+vss\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)", re.MULTILINE)
 INDUCTOR_LINE = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+hurpi_inductor\s+l=([0-9.]+)n", re.MULTILINE)
-WIRE_LINE = re.compile(r"^c_(\S+)\s+\S+\s+vss\s+([0-9.]+)f", re.MULTILINE)
 
 
-def netlist_values(cells=CELLS):
-    """Shunt MIMs per node of hurpi_core, inductors of hurpi and wire loads of hurpi_core_wires, in F and H."""
-    mims, inductors, wires = {}, {}, {}
+def top_inductors(cells=CELLS):
+    """The four inductors of hurpi, in H, keyed by their core nodes (tx and rx are the core's txp and rxp)."""
     try:
-        core = (cells / "hurpi_core.spice").read_text()
         top = (cells / "hurpi.spice").read_text()
-        wiring = (cells / "hurpi_core_wires.spice").read_text()
     except OSError as error:
         raise BudgetError(f"cannot read the netlist: {error}") from None
-    for node, width, length in MIM_LINE.findall(core):
-        width, length = float(width), float(length)
-        mims[node] = mims.get(node, 0.0) + MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
+    rename = {"tx": "txp", "rx": "rxp"}
+    inductors = {}
     for first, second, henry in INDUCTOR_LINE.findall(top):
-        inductors[frozenset((first, second))] = float(henry) * 1e-9
-    for node, farad in WIRE_LINE.findall(wiring):
-        wires[node] = float(farad) * 1e-15
-    for node in ("ant", "txm", "rxm"):
-        if node not in mims:
-            raise BudgetError(f"hurpi_core has no shunt MIM at {node}")
-    if len(inductors) != 4 or not {"ant", "txm", "txp", "rxm", "rxp"} <= set(wires):
-        raise BudgetError("the netlist's inductors or wire loads are not all found")
-    return mims, inductors, wires
-
-
-def design(corner="tt", mim="nominal", cells=CELLS):
-    """The project's own network: MIMs, inductors and wire loads read from cells/, shunt units from UNITS.
-
-    The near shunt of each arm is two units in parallel.
-    """
-    if corner not in UNITS:
-        raise BudgetError(f"no shunt unit figures at {corner}")
-    mims, inductors, wires = netlist_values(cells)
-    w0 = 2 * math.pi * F0
-
-    def unit(kind, count):
-        rs, xs, rp, cp = UNITS[corner][kind]
-        block = -1.0 / (w0 * xs) if xs < -0.1 else math.inf
-        return Shunt(rs / count, cp * count, rp / count, c_block=block * count)
-
-    tx_near, tx_far, rx_near, rx_far = unit("tx", 2), unit("tx", 1), unit("rx", 2), unit("rx", 1)
-    tx = Arm(l_near=inductors[frozenset(("ant", "txm"))], l_far=inductors[frozenset(("txm", "tx"))],
-             c_inner=mims["txm"] + tx_near.coff + wires["txm"], c_port=mims.get("txp", 0.0) + tx_far.coff + wires["txp"],
-             near=tx_near, far=tx_far, wire_inner=wires["txm"], wire_port=wires["txp"])
-    rx = Arm(l_near=inductors[frozenset(("ant", "rxm"))], l_far=inductors[frozenset(("rxm", "rx"))],
-             c_inner=mims["rxm"] + rx_near.coff + wires["rxm"], c_port=rx_far.coff + wires["rxp"],
-             near=rx_near, far=rx_far, wire_inner=wires["rxm"], wire_port=wires["rxp"])
-    return Network(tx=tx, rx=rx, c_ant=mims["ant"] + wires["ant"], mim=MIM_CORNERS[mim])
+        inductors[(rename.get(first, first), rename.get(second, second))] = float(henry) * 1e-9
+    wanted = {frozenset(pair) for pair in (("ant", "txm"), ("txm", "txp"), ("ant", "rxm"), ("rxm", "rxp"))}
+    if {frozenset(pair) for pair in inductors} != wanted or len(inductors) != 4:
+        raise BudgetError(f"hurpi's inductors are not the four of the two arms: {sorted(inductors)}")
+    return inductors
 
 
 def textbook(mim="nominal", ron=(0.0, 0.0), q=10.0):
@@ -283,34 +238,45 @@ def shunt_states(mode):
     return states[mode]
 
 
-def s_matrix(net, mode, freq, z0=Z0):
-    """3-port S with ports 1 ANT, 2 TX, 3 RX, indexed [frequency, to, from].
+NODES = ("ant", "txp", "rxp", "txm", "rxm")
 
-    The nodal matrix is solved with every port terminated in z0, which stays
+
+def add_branch(y, first, second, admittance):
+    y[:, first, first] += admittance
+    y[:, second, second] += admittance
+    y[:, first, second] -= admittance
+    y[:, second, first] -= admittance
+
+
+def solve_ports(y, z0=Z0):
+    """3-port S of a nodal matrix over NODES, indexed [frequency, to, from].
+
+    The matrix is solved with every port terminated in z0, which stays
     regular where a lossless arm is exactly a half wave and its own
     admittance matrix does not exist.
     """
+    y = np.array(y, dtype=complex)
+    for node in range(3):
+        y[:, node, node] += 1.0 / z0
+    ports = np.linalg.inv(y)[:, :3, :3]
+    return 2.0 / z0 * ports - np.eye(3)
+
+
+def s_matrix(net, mode, freq, z0=Z0):
+    """3-port S with ports 1 ANT, 2 TX, 3 RX, indexed [frequency, to, from]."""
     freq = np.atleast_1d(np.asarray(freq, dtype=float))
     w = 2 * np.pi * freq
     tx_on, rx_on = shunt_states(mode)
 
-    # nodes: ANT, TXP, RXP, then the inner nodes TXM and RXM
     y = np.zeros((len(freq), 5, 5), dtype=complex)
     y[:, 0, 0] = antenna_admittance(net, freq)
     for arm, on, port_node, inner_node in ((net.tx, tx_on, 1, 3), (net.rx, rx_on, 2, 4)):
         port, far, inner, near = arm_elements(net, arm, on, w)
         y[:, port_node, port_node] += port
         y[:, inner_node, inner_node] += inner
-        for first, second, impedance in ((port_node, inner_node, far), (inner_node, 0, near)):
-            admittance = 1.0 / impedance
-            y[:, first, first] += admittance
-            y[:, second, second] += admittance
-            y[:, first, second] -= admittance
-            y[:, second, first] -= admittance
-    for node in range(3):
-        y[:, node, node] += 1.0 / z0
-    ports = np.linalg.inv(y)[:, :3, :3]
-    return 2.0 / z0 * ports - np.eye(3)
+        add_branch(y, port_node, inner_node, 1.0 / far)
+        add_branch(y, inner_node, 0, 1.0 / near)
+    return solve_ports(y, z0)
 
 
 def path_abcd(net, mode, freq, z0=Z0):

@@ -215,24 +215,13 @@ def settle_stretch(time, voltage, edge, end, tol_db, freq, hold, reference=None)
 
 
 def report_budget():
-    """Budget figures of the plan's start values and of the project's own network, at each Ron and MIM corner."""
+    """Budget figures of the plan's start values at each Ron and MIM corner."""
     figures = {}
     for corner in ("passive", "tt", "ss_hot"):
         for mim in budget.MIM_CORNERS:
             values = budget.figures(budget.plan(corner, mim), isolation=corner != "passive")
             for name, value in values.items():
                 figures[f"{corner}_{mim}_{name}"] = value
-
-    for corner in budget.UNITS:
-        for mim in budget.MIM_CORNERS:
-            net = budget.design(corner, mim)
-            for name, value in budget.figures(net).items():
-                figures[f"design_{corner}_{mim}_{name}"] = value
-    typical = budget.design("tt")
-    for mode in ("tx", "rx"):
-        figures[f"design_tt_{mode}_arm_phase_deg"] = budget.arm_phase_deg(typical, mode)
-        for name, value in budget.loss_split(typical, mode).items():
-            figures[f"split_{mode}_design_tt_{name}_db"] = value
 
     worst = budget.plan("ss_hot", "high")
     for mode in ("tx", "rx"):
