@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables crossings picture generated models gds core venv clean
+.PHONY: all benches table test pytest signoff tables crossings picture generated models gds core logic flow venv clean
 
 all: table
 
@@ -58,6 +58,13 @@ crossings: generated models core
 
 picture: gds
 	klayout -zz -r tools/layout_png.py
+
+# logic view: icarus testbench, and the stock openroad flow into build/flow
+logic: venv
+	$(PYTHON) tools/logic_bench.py
+
+flow: venv
+	$(PYTHON) tools/flow.py
 
 clean:
 	rm -rf build
