@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables crossings picture generated models gds core venv clean
+.PHONY: all benches table test pytest signoff tables crossings picture plots ratings datasheet generated models gds core venv clean
 
 all: table
 
@@ -58,6 +58,27 @@ crossings: generated models core
 
 picture: gds
 	klayout -zz -r tools/layout_png.py
+
+# the datasheet's plots, each from its own runs under build/plots
+PLOTS := build/plots
+plots: generated models core
+	mkdir -p $(PLOTS)
+	$(PYTHON) -c 'from hurpi import provenance; print(provenance.tree(".", "doc"))' > $(PLOTS)/tree.txt
+	signoff sim $(CONFIG) sp_tx sp_rx --corner tt,ss_hot -j 2 --out $(PLOTS)/sp
+	signoff sim $(CONFIG) p1db --corner tt --out $(PLOTS)/p1db
+	signoff sim $(CONFIG) settle --corner tt --out $(PLOTS)/settle
+	$(PYTHON) tools/plot_sparameters.py $(PLOTS)/sp --tree $(PLOTS)/tree.txt
+	$(PYTHON) tools/plot_compression.py $(PLOTS)/p1db --tree $(PLOTS)/tree.txt
+	$(PYTHON) tools/plot_settling.py $(PLOTS)/settle --tree $(PLOTS)/tree.txt
+
+# input power at the tx devices' voltage rating, p1db at every corner into build/ratings
+ratings: generated models core
+	$(PYTHON) tools/ratings.py
+
+# electrical tables of the datasheet from build/signoff, as the last signoff run left it
+datasheet: venv
+	@test -n "$(COMMIT)" || { echo "give the signoff run's commit: make datasheet COMMIT=abc1234"; exit 1; }
+	$(PYTHON) tools/datasheet_tables.py --commit $(COMMIT)
 
 clean:
 	rm -rf build

@@ -76,6 +76,27 @@ def p1db(path, step, start=0.0, freq=F0, source_ohms=50.0, load_ohms=50.0, windo
     by 1 dB fails, unless bound is set: then pin_1db_dbm is the top of the
     sweep, a lower bound, and p1db_compressed is 0.
     """
+    pin, pout = power_steps(path, step, start, freq, source_ohms, load_ohms, window)
+    gain = np.subtract(pout, pin)
+    figures = {
+        "small_signal_loss_db": -float(np.mean(gain[:3])),
+        "pin_max_dbm": pin[-1],
+        "gain_drop_at_max_db": float(np.mean(gain[:3]) - gain[-1]),
+    }
+    try:
+        figures["pin_1db_dbm"] = compression.input_p1db(pin, pout)
+        figures["p1db_compressed"] = 1
+    except compression.NotCompressed:
+        if not bound:
+            raise
+        # the 1 dB point lies above the sweep, so its top is printed as a lower bound and flagged
+        figures["pin_1db_dbm"] = pin[-1]
+        figures["p1db_compressed"] = 0
+    return figures
+
+
+def power_steps(path, step, start=0.0, freq=F0, source_ohms=50.0, load_ohms=50.0, window=0.5):
+    """Input and output power of each step of a swept-power record, as p1db reads them, in dBm."""
     time, vectors, _ = wrdata.read_wrdata(path)
     if len(vectors) != 2:
         raise FigureError(f"{path}: {len(vectors)} vectors, p1db needs v(ant) and the source's open-circuit voltage")
@@ -93,23 +114,7 @@ def p1db(path, step, start=0.0, freq=F0, source_ohms=50.0, load_ohms=50.0, windo
         incident = compression.fundamental_amplitude(time, source, freq, first, stop) / 2.0
         pin.append(float(compression.dbm(incident, source_ohms)))
         pout.append(float(compression.dbm(compression.fundamental_amplitude(time, output, freq, first, stop), load_ohms)))
-
-    gain = np.subtract(pout, pin)
-    figures = {
-        "small_signal_loss_db": -float(np.mean(gain[:3])),
-        "pin_max_dbm": pin[-1],
-        "gain_drop_at_max_db": float(np.mean(gain[:3]) - gain[-1]),
-    }
-    try:
-        figures["pin_1db_dbm"] = compression.input_p1db(pin, pout)
-        figures["p1db_compressed"] = 1
-    except compression.NotCompressed:
-        if not bound:
-            raise
-        # the 1 dB point lies above the sweep, so its top is printed as a lower bound and flagged
-        figures["pin_1db_dbm"] = pin[-1]
-        figures["p1db_compressed"] = 0
-    return figures
+    return pin, pout
 
 
 def settle(paths, edges, tol_db=0.5, freq=F0, hold=100e-9, references=None):

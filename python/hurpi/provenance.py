@@ -13,3 +13,31 @@ def tree(root, output=None):
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", *exclude], cwd=root,
                              capture_output=True, text=True).stdout.strip()
     return f"the working tree over commit {commit}, with uncommitted changes" if changed else f"commit {commit}"
+
+
+def cells(run):
+    """Each project cell that a signoff run simulated, as "extracted" or "schematic", from the head of its cells.spice.
+
+    run is a bench's run folder or any folder above it, whose first cells.spice is read.
+    """
+    run = pathlib.Path(run)
+    found = [run / "cells.spice"] if (run / "cells.spice").is_file() else sorted(run.glob("**/cells.spice"))
+    if not found:
+        raise FileNotFoundError(f"{run}: no cells.spice, so what was simulated is unknown")
+    kinds = {}
+    for line in found[0].read_text().splitlines():
+        if not line.startswith("*"):
+            continue
+        words = line[1:].strip()
+        if words.endswith(", extracted by the project"):
+            kinds[words.split(",")[0]] = "extracted"
+        elif words and " " not in words and not words.startswith("sky130_"):
+            kinds.setdefault(words, "schematic")
+    return kinds
+
+
+def netlist_words(kinds):
+    """Words for a caption, such as "extracted hurpi_core, schematic hurpi_driver"."""
+    if not kinds:
+        return "kit devices only"
+    return ", ".join(f"{kind} {name}" for name, kind in sorted(kinds.items(), key=lambda item: (item[1], item[0])))
