@@ -1,0 +1,256 @@
+Hurpi datasheet
+===============
+
+Hurpi is a single-pole double-throw transmit/receive antenna switch for the 2.4 GHz Bluetooth Low Energy radio
+of a SKY130 chip. It connects the antenna (ANT) either to the power amplifier (TX) or to the low-noise amplifier
+(RX), with at least 30 dB of transmit-to-receive isolation from 1.62 V to 1.98 V and from -40 C to 85 C. It
+runs from the 1.8 V rail and draws well under 1 uA from it in every static mode.
+
+Neither path holds a series transistor. Each arm is a two-stage lumped Pi ladder of two series inductors with a
+shunt switch and a MIM capacitor at each inner node. With its shunts off, an arm passes the signal as a lumped
+line. With its shunts on, the inductor next to the antenna resonates with the antenna node into a high
+impedance, and the two shunts divide down what leaks past it. The transmit shunts are stacked nfet_01v8 pairs in
+deep n-well between MIM DC blocks, with their source and drain islands held at V_OFF (about 0.56 VDD) while off.
+The receive shunts are single nfet_01v8 devices in deep n-well. A break-before-make driver of transistor
+inverters follows the TX_EN pin.
+
+::
+
+                                       ANT
+                                        |
+    TX --+-- L_T2 --+-- L_T1 -----------+----------- L_R1 --+-- L_R2 --+-- RX
+         |          |                   |                   |          |
+       S_T2       S_T1          C_ANT, R_LINE             S_R1       S_R2
+     far stack  near stack                             near single  far single
+         |          |                   |                   |          |
+        VSS        VSS                 VSS                 VSS        VSS
+
+    TX_EN, EN --> hurpi_driver --> GTX, BTX (S_T1, S_T2)   GRX (S_R1, S_R2)
+
+Each arm is about 90 to 100 degrees long in total at 2.45 GHz (89 degrees receive and 103 degrees transmit at
+tt, from the error budget) rather than two quarter-wave sections. Two textbook quarter-wave sections with
+inductors of Q = 10 lose 2.07 to 2.51 dB with ideal switches, more than the 2.0 dB that the specification
+allows, so the sections are shortened (Design review, DR-9). The two-stage ladder, the shunt-only paths and the
+isolation mechanism are those of the technique.
+
+The four inductors lie outside the drawn core. They are simulated as lumped models with a Q of 10 at 2.45 GHz.
+
+============  ===========  ===========
+Inductor      Between      Value (nH)
+============  ===========  ===========
+L_T1          ANT, TXM     3.2
+L_T2          TXM, TX      2.4
+L_R1          ANT, RXM     3.1
+L_R2          RXM, RX      2.0
+============  ===========  ===========
+
+Pins and modes
+--------------
+
+=======  ================================  ===========================================
+Pin      Kind                              Function
+=======  ================================  ===========================================
+ANT      RF                                antenna, 50 ohm, AC-coupled
+TX       RF                                from the power amplifier, 50 ohm, AC-coupled
+RX       RF                                to the low-noise amplifier, 50 ohm, AC-coupled
+TX_EN    1.8 V CMOS input                  1 selects transmit, 0 selects receive
+EN       1.8 V CMOS input, static          0 isolates both arms
+VDD      supply                            1.8 V, 1.62 V to 1.98 V
+VSS      ground                            RF and supply ground
+=======  ================================  ===========================================
+
+==  =====  ========  ==========  ==========
+EN  TX_EN  Mode      TX shunts   RX shunts
+==  =====  ========  ==========  ==========
+0   any    isolate   on          on
+1   1      transmit  off         on
+1   0      receive   on          off
+==  =====  ========  ==========  ==========
+
+The RF pins sit at 0 V DC, so the antenna and both amplifiers must be AC-coupled. R_LINE (50 kohm) holds the
+line at 0 V in receive mode. In every testbench the logic pins are driven by a buffer of the kit's standard
+cells.
+
+Operating conditions
+--------------------
+
+=====================================  ======  =======  ======  ====
+Parameter                              Min     Typical  Max     Unit
+=====================================  ======  =======  ======  ====
+VDD                                    1.62    1.8      1.98    V
+Temperature                            -40     27       85      C
+Available input power at TX, transmit                   14      dBm
+Source and load impedance                      50               ohm
+=====================================  ======  =======  ======  ====
+
+The rows of the specification hold the TX devices within their rating at 14 dBm at every corner, also when the
+power is applied at island_ready_us after an entry from receive, through TX_EN glitches and when EN drops. At
+17 dBm the device peaks of steady transmit are within the rating at every corner (a stretch row), but the mode
+change and glitch cases are not run there.
+
+Switching is specified with the power amplifier off. Full power is allowed from island_ready_us after an entry
+into transmit (see Mode changes).
+
+Absolute maximum ratings
+------------------------
+
+The 1.8 V devices are held to 1.98 V across any two terminals, so VDD must not exceed 1.98 V. The input power
+at TX in transmit mode is limited by the TX shunt stacks, whose devices see the RF swing. The table gives the
+available input power at which the largest peak gate-to-channel or drain-to-source voltage of any TX device
+reaches 1.98 V, at each corner.
+
+.. include:: ratings.rst
+
+With EN dropped in the middle of a packet at 14 dBm, the TX stacks turn on under the full swing, and the largest
+gate-to-channel voltage reads 1.875 V at ff_hot (design row en_drop_gate). The margin to the rating is smallest
+in that case.
+
+Electrical characteristics
+--------------------------
+
+The rows below are those of the specification, from the CI run of commit aefb8d1 (``signoff run`` of the
+whole switch and of the drawn core). Every testbench of the switch simulates the extracted core with the
+schematic driver and the lumped inductors. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and
+capacitors high), ss_cold (1.62 V, -40 C, high) and ff_hot (1.98 V, 85 C, low).
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin electrical
+   :end-before: .. end electrical
+
+The transmit path does not compress by 1 dB within the p1db sweep, which ends at 22 dBm with the gain down by
+less than 0.01 dB at every corner. The P1dB figure of 22 dBm is therefore a lower bound. The TX devices reach
+their 1.98 V rating before the path compresses, from 19.5 dBm at ff_hot (see Absolute maximum ratings). The
+model, logic and flow rows are not built yet and read as not measured.
+
+.. figure:: datasheet_sparameters.png
+   :width: 100%
+
+   Insertion loss, isolation and return loss of both modes from 2.3 to 2.6 GHz at tt and at ss_hot, the corner
+   of the highest transmit loss in the CI run of aefb8d1. The band of 2.40 to 2.48 GHz is shaded and the limits
+   are dotted. ``make plots`` at commit 35f8fa4 (sp_tx and sp_rx), extracted hurpi_core with the schematic
+   hurpi_driver. Script: tools/plot_sparameters.py.
+
+.. figure:: datasheet_compression.png
+   :width: 100%
+
+   Transmit gain against available input power, and the largest peak voltages of any TX device, at tt. The 1 dB
+   point lies above the sweep. ``make plots`` at commit 35f8fa4 (p1db), extracted hurpi_core with the schematic
+   hurpi_driver. Script: tools/plot_compression.py.
+
+Mode changes
+------------
+
+After a TX_EN edge the driver first isolates the arm that was on, then releases the other arm once its gates
+have risen and a further delay has passed. The two release paths are cross-coupled, so the two arms are never
+released together. Settling is the time from the edge until the selected path stays within 0.5 dB of the loss
+of a run held in the target mode. The break-before-make gap is measured at the near shunts' gates.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin timing
+   :end-before: .. end timing
+
+The gap that the function testbench prints at each corner runs from 177.7 ns at ff_hot to 316.9 ns at ss_cold
+(231.9 ns at tt). After an entry into transmit, the TX islands charge from 0 V to V_OFF through the driver's
+strong string for about 2 us and then hold on its hold string. island_ready_us is the time until every TX island
+node stays within 50 mV of its transmit operating point, at most 1.55 us (ss_cold). Full input power is allowed
+from island_ready_us on. With 14 dBm applied at island_ready_us after an entry from receive, the peak device
+voltages stay within 1.98 V and the transmit loss within 2.0 dB at ff_hot and ss_cold (design rows
+ready_power_gate, ready_power_drain and ready_power_loss).
+
+.. figure:: datasheet_settling.png
+   :width: 100%
+
+   Loss of the selected path after a TX_EN edge in each direction at tt, with a 0 dBm tone, and its difference
+   from the settled loss. The island level and slope at the end of each record are printed below the plot.
+   ``make plots`` at commit 35f8fa4 (settle), extracted hurpi_core with the schematic hurpi_driver. Script:
+   tools/plot_settling.py.
+
+Supply current
+--------------
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin supply
+   :end-before: .. end supply
+
+The row takes the worse of the two modes, each read from a run that starts at the mode's operating point. The
+idd testbench of the same run printed these figures at tt:
+
+====================================================  =====  ====
+Figure                                                Value  Unit
+====================================================  =====  ====
+Supply current in transmit                            0.333  uA
+Supply current in receive                             0.114  uA
+Supply current in isolate                             0.114  uA
+Supply current in transmit with 14 dBm at TX          0.348  uA
+Charge drawn by one entry into transmit               0.41   nC
+====================================================  =====  ====
+
+The TX gate-level divider draws 0.11 uA in every mode, which sets the floor of receive and isolate.
+
+Design rows
+-----------
+
+The design's own rows of the same run: the shunt units, V_OFF, the device voltages at 14 and 17 dBm, the mode
+change and glitch cases, the kit junction cards and the drawn core alone with ideal ports.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin own
+   :end-before: .. end own
+
+Model parameters and accuracy
+-----------------------------
+
+The Verilog-A model of the switch is not built yet, so this section holds no parameters and no accuracy
+figures.
+
+Layout
+------
+
+hurpi_core contains the TX shunt units with their DC blocks and feed-forward MIMs, the RX shunt units, the node
+capacitors, C_ANT, R_LINE and every bias resistor in 1096 x 347 um. The three TX units and the three RX units are
+identical instances, and the two devices of each TX stack are mirror images. The four inductors are placed off
+the core on the RF nets, and the driver is simulated from its schematic. The core passes DRC (KLayout and Magic)
+and LVS in the CI run of aefb8d1.
+
+.. figure:: hurpi_core_layout.png
+   :width: 100%
+
+   hurpi_core as drawn by tools/layout_core.py, pictured by tools/layout_png.py (``make picture``).
+
+The pin labels of hurpi_core are placed as below, in um from the lower-left corner of the cell's bounding box.
+
+=====  ======================  ========  =========  =========
+Pin    Net of the switch       Layer     x (um)     y (um)
+=====  ======================  ========  =========  =========
+ANT    ANT                     metal 5   641.0      42.0
+TXM    L_T1 to L_T2            metal 5   413.0      299.6
+TXP    TX                      metal 5   102.0      299.6
+RXM    L_R1 to L_R2            metal 5   824.5      73.5
+RXP    RX                      metal 5   967.3      66.7
+GTX    driver, TX gates        metal 2   10.0       16.0
+BTX    driver, TX islands      metal 2   10.0       19.0
+GRX    driver, RX gates        metal 2   696.2      16.0
+VDD    supply                  metal 2   8.0        13.0
+VSS    ground                  metal 2   2.0        10.0
+=====  ======================  ========  =========  =========
+
+The core also carries a label on the body and well net of every shunt unit. These nets attach the well-junction
+model hurpi_wells in simulation, because Magic extracts no p-well to deep n-well junction, and connect to nothing
+outside the core.
+
+Not met or not measured
+-----------------------
+
+Every binding row that is built was met at every corner in the CI run of aefb8d1. These items are open:
+
+- The Verilog-A model, its fit to the block runs and its agreement row with the transistors are not built, and
+  neither is the planted circuit fault that must move a figure of the model.
+- The logic view, its Icarus bench, its reset test and its OpenROAD flow, with their rows and planted fault, are
+  not built.
+- The error budget's wiring line still reads the pre-layout wire estimate, and its line for Coff loss and the
+  kit's per-instance body resistors reads 0.
+- V_OFF reads 1.131 V in the driver's block run at ff, 1.98 V and -40 C, above its 1.1 V window. No CI corner
+  pairs fast transistors with cold, and the mend is not tried yet.
+- The 1 dB compression point is not measured, only bounded at 22 dBm.
+- The figures of this datasheet come from the CI run of aefb8d1 and from ``make plots`` and ``make ratings`` at
+  commit 35f8fa4, not from the final run.
