@@ -83,10 +83,11 @@ Available input power at TX, transmit                   14      dBm
 Source and load impedance                      50               ohm
 =====================================  ======  =======  ======  ====
 
-The rows of the specification hold the TX devices within their rating at 14 dBm at every corner, also when the
-power is applied at island_ready_us after an entry from receive, through TX_EN glitches and when EN drops. At
-17 dBm the device peaks of steady transmit are within the rating at every corner (a stretch row), but the mode
-change and glitch cases are not run there.
+The design rows hold the TX devices within their rating at 14 dBm in steady transmit at every corner. They also
+hold them there when 14 dBm is applied at island_ready_us after an entry from receive (ff_hot and ss_cold),
+through TX_EN glitches and when EN drops (ff_hot), the corners that bound each case. At 17 dBm the device peaks
+of steady transmit are within the rating at every corner (a stretch row), but the mode change and glitch cases
+are not run there.
 
 Switching is specified with the power amplifier off. Full power is allowed from island_ready_us after an entry
 into transmit (see Mode changes).
@@ -140,8 +141,8 @@ model, logic and flow rows are not built yet and read as not measured.
 Mode changes
 ------------
 
-After a TX_EN edge the driver first isolates the arm that was on, then releases the other arm once its gates
-have risen and a further delay has passed. The two release paths are cross-coupled, so the two arms are never
+After a TX_EN edge the driver first isolates the arm that was on, and releases the other arm once the first
+arm's gate drive has risen and a further delay has passed. The two release paths are cross-coupled, so the two arms are never
 released together. Settling is the time from the edge until the selected path stays within 0.5 dB of the loss
 of a run held in the target mode. The break-before-make gap is measured at the near shunts' gates.
 
@@ -252,5 +253,6 @@ Every binding row that is built was met at every corner in the CI run of aefb8d1
 - V_OFF reads 1.131 V in the driver's block run at ff, 1.98 V and -40 C, above its 1.1 V window. No CI corner
   pairs fast transistors with cold, and the mend is not tried yet.
 - The 1 dB compression point is not measured, only bounded at 22 dBm.
-- The figures of this datasheet come from the CI run of aefb8d1 and from ``make plots`` and ``make ratings`` at
-  commit 35f8fa4, not from the final run.
+- The figures of this datasheet come from the CI run of aefb8d1, from ``make plots`` at commit 35f8fa4 and from
+  ``make ratings`` at commit 2d61b2a, not from the final run. The testbenches and cells of those commits are
+  those of aefb8d1, except that p1db also writes the device voltages over its sweep.
