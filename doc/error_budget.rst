@@ -20,8 +20,10 @@ run of its own.
    * - Ron of the on shunts
      - the on arm's shunt channels replaced by 1 mohm
    * - bias networks
-     - a 1 mH choke in series with every res_high_po of the core, which opens the gate, body, island,
-       well and R_LINE resistors at 2.45 GHz and leaves the operating point unchanged
+     - a 1 mH choke in series with every res_high_po of the core at its RF end, which opens the gate, body,
+       island, well and R_LINE resistors at 2.45 GHz and leaves the operating point unchanged. Only the
+       conductance that each node loses is taken, because the choke also moves the resistor's end
+       capacitance off the node
    * - Coff with the body resistors
      - the off nodes' conductance that the choked run leaves, removed from the full run's admittance
    * - of which the kit's body resistors
@@ -36,11 +38,15 @@ and it is negative because the node MIMs were sized with that capacitance in pla
 (doc/notes/core-wiring-detune.md). The kit's cap_mim_m3_1 is a pure capacitor in ngspice, so no line holds
 MIM series resistance.
 
-Two checks close the budget. The budget network of the full runs is compared with the sp_tx and sp_rx
-testbenches on transistors, run in the same bench, and a cascade of the Pi network's ABCD matrices, with each
-core node as a shunt to ground, is compared with the nodal solution of the same runs. The first check is
-the row budget_agreement and the second budget_pi_agreement, each at most 0.1 dB. The Pi cascade leaves
-out any coupling between the core's RF nodes, so the second check would show one.
+Two checks close the budget, each against the sp_tx and sp_rx testbenches on transistors, run in the same
+bench: the network of the core runs (row budget_agreement), and a Pi network of lumped elements fitted to the
+same runs at 2.45 GHz and solved by its ABCD equations (row budget_pi_agreement), each within 0.1 dB in TX
+loss, RX loss and isolation. The fitted network splits each shunt node into a fixed capacitance, read from a
+run with that arm's shunt devices removed, and one shunt of Ron with a series capacitance (the DC blocks and
+the on devices), Coff with a series resistance and the bias networks' parallel resistance. Its elements and
+its loss lines by the ABCD equations are listed beside the lines of the runs. The testbench fails when a
+run's operating point falls back to a transient one, when the driver's levels are not those of the mode,
+or when a unit's devices are not all found.
 
 .. include:: error_budget_tables.rst
 
@@ -50,6 +56,7 @@ carries the body resistors once where the layout has 16 in parallel. The last ta
 two netlists (`make budget` runs the schematic). The schematic core also lacks the wiring that the node
 MIMs were sized with, so its totals are not comparable, only its body-resistor line.
 
-Against the plan's budget at ss_hot (architecture, Network and loss budget), the inductors, the idle arm and
-Ron take about 1.54 dB against the 1.56 dB planned, the bias networks 0.05 dB against 0.09 dB, and Coff with
-the body resistors 0.01 dB against 0.10 dB.
+Against the plan's budget at ss_hot (architecture, Network and loss budget), which set 1.56 dB for the
+inductors, the idle arm and Ron, 0.09 dB for the bias networks and 0.10 dB for Coff with the body
+resistors, the tables give the inductor Q and Ron lines, the bias networks and Coff with the body resistors
+of the extracted core.

@@ -18,7 +18,12 @@ DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__nf
 # shunt gates of each arm, as magic names them in the flat core and as the units name them
 GATES = {"tx": re.compile(r"^xs_t\w+_gate\d$"), "rx": re.compile(r"^xs_r\w+_gate$")}
 UNIT_GATES = {"tx": ("hurpi_tx_shunt", ("gate1", "gate2")), "rx": ("hurpi_rx_shunt", ("gate",))}
-RESISTOR = re.compile(r"^(x\S+)\s+(\S+)(\s+\S+\s+\S+\s+sky130_fd_pr__res_high_po)", re.MULTILINE | re.IGNORECASE)
+RESISTOR = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+\s+sky130_fd_pr__res_high_po)", re.IGNORECASE)
+# nets on the bias side of a resistor, in the flat core and inside the units
+BIAS_NETS = {"gtx", "btx", "grx", "vdd", "vss", "0", "g", "b"}
+UNITS = {"tx": {"t1a", "t1b", "t2"}, "rx": {"r1a", "r1b", "r2"}}
+FLAT_GATE = re.compile(r"^xs_(\w+?)_gate\d?$")
+FALLBACK = re.compile(r"transient op started|source stepping failed", re.IGNORECASE)
 CAPACITOR = re.compile(r"^C\S*\s+\S+\s+\S+\s+\S+\s*\n", re.MULTILINE)
 FET_MODELS = re.compile(r"^\.include\s+\"?(\S*/continuous/models_fet\.spice)\"?\s*$", re.MULTILINE)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -29,6 +34,15 @@ CORE = """xcore ant txm txp rxm rxp gtx btx grx vdd 0
 + r1a_body r1a_well r1b_body r1b_well r2_body r2_well hurpi_core
 xwells t1a_body1 t1a_body2 t1a_well t1b_body1 t1b_body2 t1b_well t2_body1 t2_body2 t2_well
 + r1a_body r1a_well r1b_body r1b_well r2_body r2_well 0 hurpi_wells"""
+
+
+# the driver's operating point starts from its mode, as in the testbenches' seeds
+NODESETS = {
+    "tx": ".nodeset v(level_btx)={0.56*vdd} v(level_gtx)=0 v(level_grx)={vdd} v(xlevels.upper)={0.794*vdd}\n"
+          "+ v(xlevels.center)={0.561*vdd} v(xlevels.lower)={0.272*vdd} v(xlevels.gate_top)={0.97*vdd}",
+    "rx": ".nodeset v(level_btx)=0 v(level_gtx)={0.97*vdd} v(level_grx)=0 v(xlevels.gate_top)={0.97*vdd}\n"
+          "+ v(xlevels.island_ground)={vdd}",
+}
 
 
 class RunError(RuntimeError):
@@ -42,10 +56,14 @@ def environment(name):
     return value
 
 
-def short_on_shunts(netlist, arm):
-    """The core with the on arm's shunt channels replaced by 1 mohm, so that its Ron is zero."""
+def short_on_shunts(netlist, arm, remove=False):
+    """The core with the on arm's shunt channels replaced by 1 mohm, so that its Ron is zero, or with those
+    devices removed.
+
+    Every unit of the arm must lose its devices, in the flat extraction or in the schematic's unit.
+    """
     unit, unit_gates = UNIT_GATES[arm]
-    lines, subcircuit, count, shorted = [], None, 0, False
+    lines, subcircuit, shorted, found = [], None, False, set()
     for line in netlist.split("\n"):
         words = line.split()
         if shorted and line.startswith("+"):
@@ -57,27 +75,38 @@ def short_on_shunts(netlist, arm):
         match = DEVICE.match(line)
         if match:
             name, drain, gate, source, _ = match.groups()
-            if GATES[arm].match(gate) or (subcircuit == unit and gate in unit_gates):
-                count += 1
-                shorted = True
+            if GATES[arm].match(gate):
+                found.add(FLAT_GATE.match(gate).group(1))
+            elif subcircuit == unit and gate in unit_gates:
+                found.add(unit)
+            else:
+                lines.append(line)
+                continue
+            shorted = True
+            if not remove:
                 lines.append(f"R{name}_short {drain} {source} 1e-3")
-                line = "*" + line
+            line = "*" + line
         lines.append(line)
-    if count == 0:
-        raise RunError(f"no {arm} shunt device found in the core netlist")
+    if found != UNITS[arm] and found != {unit}:
+        raise RunError(f"the {arm} shunt devices found belong to {sorted(found) or 'no unit'}, "
+                       f"not to {', '.join(sorted(UNITS[arm]))} or {unit}")
     return "\n".join(lines)
 
 
 def choke_resistors(netlist):
-    """The core with a 1 mH choke in series with every res_high_po, which opens the bias networks at
-    2.45 GHz (15 Mohm) and leaves the operating point as it is."""
+    """The core with a 1 mH choke in series with every res_high_po at its RF end, which opens the bias
+    networks at 2.45 GHz (15 Mohm) and leaves the operating point as it is."""
     lines, chokes, count = [], [], 0
     for line in netlist.split("\n"):
         match = RESISTOR.match(line)
         if match:
-            name, first, rest = match.groups()
-            chokes.append(f"L{name}_choke {first} {name}_choke {CHOKE}")
-            line = f"{name} {name}_choke{rest}{line[match.end():]}"
+            name, first, second, rest = match.groups()
+            ends = [net for net in (first, second) if net.lower() not in BIAS_NETS]
+            if len(ends) != 1:
+                raise RunError(f"cannot tell the RF end of {name} between {first} and {second}")
+            chokes.append(f"L{name}_choke {ends[0]} {name}_choke {CHOKE}")
+            first, second = (f"{name}_choke", second) if ends[0] == first else (first, f"{name}_choke")
+            line = f"{name} {first} {second} {rest}{line[match.end():]}"
             count += 1
         elif line.split()[:1] and line.split()[0].lower() == ".ends":
             lines.extend(chokes)
@@ -128,6 +157,20 @@ def kit_root(header):
     return match.group(1).strip("\"'")
 
 
+def check_levels(log, mode, vdd):
+    """The driver's levels must be those of the mode, because a wrong operating point would bias the core wrongly."""
+    match = re.search(r"^levels (\S+) (\S+) (\S+)$", log, re.MULTILINE)
+    if not match:
+        raise RunError("no driver levels in the log")
+    gate_tx, bias_tx, gate_rx = (float(value) for value in match.groups())
+    if mode == "tx":
+        right = gate_tx < 0.1 and 0.8 < bias_tx < 1.2 and gate_rx > 0.95 * vdd
+    else:
+        right = gate_tx > 0.9 * vdd and bias_tx < 0.1 and gate_rx < 0.1
+    if not right:
+        raise RunError(f"driver levels gtx {gate_tx:.3f}, btx {bias_tx:.3f}, grx {gate_rx:.3f} V are not those of {mode} mode")
+
+
 def run(folder, name, text, environment_vars):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -138,6 +181,9 @@ def run(folder, name, text, environment_vars):
     errors = ERROR.findall(log)
     if result.returncode != 0 or errors:
         raise RunError(f"{name}: ngspice exit {result.returncode}, {len(errors)} error lines, see {folder / name}.log")
+    if FALLBACK.search(log):
+        raise RunError(f"{name}: the operating point fell back to a transient, see {folder / name}.log")
+    return log
 
 
 def core_deck(name, header, netlist, mode):
@@ -163,6 +209,7 @@ vgtx gtx 0 0
 vbtx btx 0 0
 vgrx grx 0 0
 xlevels vdd {tx_en} level_gtx level_btx level_grx vdd 0 hurpi_driver
+{NODESETS[mode]}
 
 .control
 op
@@ -203,6 +250,7 @@ def main():
     netlist_path = pathlib.Path(environment("SIGNOFF_NETLIST"))
     header, netlist = header_path.read_text(), netlist_path.read_text()
     kit = kit_root(header)
+    vdd = float(environment("SIGNOFF_VDD"))
     init = folder / "spiceinit"
     init.mkdir(exist_ok=True)
     (init / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
@@ -216,6 +264,7 @@ def main():
         "bias": {"tx": choke_resistors(netlist), "rx": choke_resistors(netlist)},
         "body": {"tx": netlist, "rx": netlist},
         "wiring": {"tx": drop_wiring(netlist), "rx": drop_wiring(netlist)},
+        "open": {"tx": short_on_shunts(netlist, "rx", remove=True), "rx": short_on_shunts(netlist, "tx", remove=True)},
     }
 
     runs, freq = {}, None
@@ -226,7 +275,8 @@ def main():
             path = folder / f"{name}.spice"
             path.write_text(text)
             header_file = folder / "header_body.spice" if variant == "body" else header_path
-            run(folder, name, core_deck(name, header_file, path, mode), environment_vars)
+            log = run(folder, name, core_deck(name, header_file, path, mode), environment_vars)
+            check_levels(log, mode, vdd)
             sweep, matrix = wrdata.read_sparameters(folder / f"{name}.txt", ports=5)
             if freq is not None and (len(sweep) != len(freq) or abs(sweep - freq).max() > 1.0):
                 raise RunError(f"{name}: its sweep differs from the first run's")
@@ -245,7 +295,8 @@ def main():
     inductors = budget.top_inductors(ROOT / "cells")
     lines = core_budget.split(runs, inductors, freq)
     nodal = core_budget.figures(runs["full"], inductors, freq)
-    pi = core_budget.pi_figures(runs["full"], inductors, freq)
+    network = core_budget.pi_network(runs, inductors, freq)
+    pi = core_budget.pi_figures(network)
 
     figures = {}
     for figure, split in lines.items():
@@ -255,9 +306,18 @@ def main():
     for figure in ("tx_il_db", "rx_il_db", "iso_db"):
         short = figure.replace("_db", "").replace("_il", "")
         figures[f"{short}_transistors_db"] = sp[figure]
-    figures["sp_error_db"] = max(abs(nodal[figure] - sp[figure]) for figure in ("tx_il_db", "rx_il_db"))
-    figures["iso_sp_error_db"] = abs(nodal["iso_db"] - sp["iso_db"])
-    figures["abcd_error_db"] = max(abs(pi[figure] - nodal[figure]) for figure in ("tx_il_db", "rx_il_db"))
+    figures["sp_error_db"] = max(abs(nodal[figure] - sp[figure]) for figure in ("tx_il_db", "rx_il_db", "iso_db"))
+    figures["pi_error_db"] = max(abs(pi[figure] - sp[figure]) for figure in ("tx_il_db", "rx_il_db", "iso_db"))
+    for mode in ("tx", "rx"):
+        for name, value in budget.loss_split(network, mode).items():
+            if name not in ("mim_esr", "wiring"):
+                figures[f"pi_{mode}_{name}_db"] = value
+    for arm in ("tx", "rx"):
+        for place in ("near", "far"):
+            element = getattr(getattr(network, arm), place)
+            figures[f"pi_{arm}_{place}_ron_ohm"] = element.ron
+            figures[f"pi_{arm}_{place}_coff_ff"] = element.coff * 1e15
+            figures[f"pi_{arm}_{place}_rp_kohm"] = element.rp / 1e3
     figures["core_extracted"] = 0 if is_schematic(netlist) else 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

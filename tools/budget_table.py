@@ -17,6 +17,10 @@ LOSS_LINES = (("inductor_q", "inductor Q"), ("ron", "Ron of the on shunts"), ("b
               ("coff_body", "Coff with the body resistors"), ("body_resistors", "of which the kit's body resistors"),
               ("rest", "mismatch and shared"), ("total", "total, budget network"),
               ("transistors", "sp testbench on transistors"), ("wiring", "extracted wiring removed (detuning)"))
+PI_LINES = (("inductor_q", "inductor Q"), ("ron", "Ron of the on shunts"), ("bias_networks", "bias networks"),
+            ("coff_body", "Coff with the body resistors"), ("mismatch", "with every loss ideal"),
+            ("total", "total, fitted Pi network"))
+ELEMENTS = (("ron_ohm", "Ron (ohm)", "{:.2f}"), ("coff_ff", "Coff (fF)", "{:.1f}"), ("rp_kohm", "bias networks (kohm)", "{:.1f}"))
 ISOLATION_LINES = (("inductor_q", "inductor Q"), ("bias_networks", "bias networks"),
                    ("coff_body", "Coff with the body resistors"), ("body_resistors", "of which the kit's body resistors"),
                    ("wiring", "extracted wiring removed (detuning)"), ("total", "total, budget network"),
@@ -76,10 +80,24 @@ def main(argv=None):
                                      ("Receive insertion loss at 2.45 GHz", "rx", LOSS_LINES),
                                      ("Isolation in transmit mode, worst over 2.40 to 2.48 GHz", "iso", ISOLATION_LINES)):
             parts += [f"{title}, extracted core ({args.run}):", "", lines_table(extracted, prefix, lines), ""]
-        rows = [[corner, f"{figures['sp_error_db']:.4f}", f"{figures['abcd_error_db']:.1e}"]
+        for title, prefix in (("Transmit", "pi_tx"), ("Receive", "pi_rx")):
+            parts += [f"{title} insertion loss at 2.45 GHz by the ABCD equations of the fitted Pi network "
+                      f"({args.run}):", "", lines_table(extracted, prefix, PI_LINES), ""]
+        rows = []
+        for arm in ("tx", "rx"):
+            for place in ("near", "far"):
+                for key, label, form in ELEMENTS:
+                    name = f"pi_{arm}_{place}_{key}"
+                    missing = [corner for corner, figures in extracted.items() if name not in figures]
+                    if missing:
+                        raise TableError(f"{name} is missing at {', '.join(missing)}")
+                    rows.append([f"{arm.upper()} {place} shunt", label] + [form.format(extracted[corner][name]) for corner in CORNERS])
+        parts += [f"Shunt elements of the fitted Pi network, each node's shunts together ({args.run}):", "",
+                  rst.table(["shunt", "element"] + list(CORNERS), rows), ""]
+        rows = [[corner, f"{figures['sp_error_db']:.4f}", f"{figures['pi_error_db']:.4f}"]
                 for corner, figures in extracted.items()]
-        parts += ["Agreement of the budget network, TX and RX loss (dB):", "",
-                  rst.table(["corner", "against the sp testbenches", "Pi cascade against nodal"], rows), ""]
+        parts += ["Agreement with the sp testbenches on transistors, largest difference in TX loss, RX loss and isolation (dB):", "",
+                  rst.table(["corner", "core runs against sp", "fitted Pi network against sp"], rows), ""]
         if args.schematic:
             if not args.schematic_run:
                 raise TableError("--schematic needs --schematic-run")

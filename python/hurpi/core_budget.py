@@ -41,31 +41,6 @@ def switch_s(core_y, inductors, freq, q=10.0, z0=Z0):
     return budget.solve_ports(with_inductors(core_y, inductors, freq, q), z0)
 
 
-def pi_path_s21(core_y, inductors, mode, freq, q=10.0, z0=Z0):
-    """Transmission of the active path as a cascade of Pi sections.
-
-    Each core node is a shunt of its admittance to ground, the couplings
-    between core nodes are left out, and the idle arm loads the antenna
-    node with its port terminated in z0.
-    """
-    if mode not in OFF_NODES:
-        raise BudgetError(f"mode {mode!r} has no active path")
-    w = 2 * np.pi * np.asarray(freq, dtype=float)
-    node = ground_admittance(core_y)
-    inductance = {frozenset(pair): value for pair, value in inductors.items()}
-
-    def arm(port, inner):
-        far = budget.inductor_impedance(inductance[frozenset((NODES[port], NODES[inner]))], w, q)
-        near = budget.inductor_impedance(inductance[frozenset((NODES[inner], "ant"))], w, q)
-        return budget.cascade(budget.shunt(node[:, port]), budget.series(far), budget.shunt(node[:, inner]),
-                              budget.series(near))
-
-    active, idle = ((1, 3), (2, 4)) if mode == "tx" else ((2, 4), (1, 3))
-    idle_admittance = 1.0 / budget.input_impedance(arm(*idle), z0, side=2)
-    path = budget.cascade(arm(*active), budget.shunt(node[:, 0] + idle_admittance))
-    return budget.abcd_to_s(path, z0)[:, 1, 0]
-
-
 def figures(runs, inductors, freq, q=10.0):
     """TX and RX loss at 2.45 GHz and isolation, worst over the band, from one run of each mode."""
     tx = switch_s(runs["tx"], inductors, freq, q)
@@ -75,13 +50,20 @@ def figures(runs, inductors, freq, q=10.0):
             "iso_db": rf.worst_min(*rf.band(freq, rf.isolation_db(tx, 2, 3), *budget.BAND))[0]}
 
 
-def pi_figures(runs, inductors, freq, q=10.0):
-    """TX and RX loss at 2.45 GHz from the Pi cascade."""
-    loss = {}
-    for mode in ("tx", "rx"):
-        s21 = pi_path_s21(runs[mode], inductors, mode, freq, q)
-        loss[f"{mode}_il_db"] = -float(rf.at_frequency(freq, 20 * np.log10(np.abs(s21)), F0))
-    return loss
+def without_conductance(full, other):
+    """The full run's admittance less the conductance that each node loses in the other run.
+
+    Only the real part is taken, so that a capacitance that the other run
+    also changes does not detune the network.
+    """
+    result = {}
+    for mode in OFF_NODES:
+        y = np.array(full[mode], dtype=complex)
+        drop = ground_admittance(full[mode]).real - ground_admittance(other[mode]).real
+        for node in range(y.shape[1]):
+            y[:, node, node] -= drop[:, node]
+        result[mode] = y
+    return result
 
 
 def without_off_loss(full, bias):
@@ -107,7 +89,8 @@ def split(runs, inductors, freq, q=10.0):
     """Loss and isolation taken apart, each line the drop when one mechanism is made ideal.
 
     runs holds the core's admittance per variant and mode: full, ron (the
-    on shunts' channels shorted), bias (the bias networks opened at RF),
+    on shunts' channels shorted), bias (the bias networks opened at RF, of
+    which only the conductance is taken),
     body (the kit's body resistors removed) and wiring (the extraction's
     capacitors removed). A line is the total less the figure without that
     mechanism, so an isolation line is the isolation that it adds. Ron is
@@ -123,7 +106,7 @@ def split(runs, inductors, freq, q=10.0):
     variants = {
         "inductor_q": figures(runs["full"], inductors, freq, math.inf),
         "ron": figures(runs["ron"], inductors, freq, q),
-        "bias_networks": figures(runs["bias"], inductors, freq, q),
+        "bias_networks": figures(without_conductance(runs["full"], runs["bias"]), inductors, freq, q),
         "coff_body": figures(without_off_loss(runs["full"], runs["bias"]), inductors, freq, q),
         "body_resistors": figures(runs["body"], inductors, freq, q),
         "wiring": figures(runs["wiring"], inductors, freq, q),
@@ -140,3 +123,65 @@ def split(runs, inductors, freq, q=10.0):
             counted = [value for name, value in lines[figure].items() if name in DISSIPATIVE]
             lines[figure]["rest"] = total[figure] - sum(counted)
     return lines
+
+
+def node_values(runs, freq):
+    """Each node's admittance to ground at 2.45 GHz, keyed by (variant, mode), indexed by node."""
+    freq = np.asarray(freq, dtype=float)
+    index = int(np.argmin(np.abs(freq - F0)))
+    if not math.isclose(freq[index], F0, rel_tol=1e-6):
+        raise BudgetError("the sweep misses 2.45 GHz")
+    return {(variant, mode): ground_admittance(y)[index] for variant, modes in runs.items() for mode, y in modes.items()}
+
+
+def pi_network(runs, inductors, freq, q=10.0):
+    """A budget Network of lumped elements fitted to the core runs at 2.45 GHz.
+
+    Each shunt node is split into its fixed part and one shunt. The fixed
+    part is the node's admittance with that arm's shunt devices removed
+    (the open run, with the arm on). Ron, and as a series capacitance the
+    DC blocks and the on devices' capacitance, come from the node with the
+    arm on, less that. The bias networks' conductance comes from the choked
+    run, and Coff takes a series resistance that carries the rest of the off
+    node's conductance.
+    """
+    w = 2 * math.pi * F0
+    y = node_values(runs, freq)
+    inductance = {frozenset(pair): value for pair, value in inductors.items()}
+
+    def shunt(node, off_mode, on_mode):
+        off, on = y[("full", off_mode)][node], y[("full", on_mode)][node]
+        fixed = y[("open", on_mode)][node].imag / w
+        impedance = 1 / (on - y[("open", on_mode)][node])
+        if impedance.imag > 1e-6 * abs(impedance):
+            raise BudgetError(f"node {NODES[node]}: the on shunt is not resistive and capacitive ({impedance:.4g} ohm)")
+        ron = impedance.real
+        c_block = -1 / (w * impedance.imag) if impedance.imag < -1e-9 * abs(impedance) else math.inf
+        networks = off.real - y[("bias", off_mode)][node].real
+        coff = off.imag / w - fixed
+        if ron <= 0 or coff <= 0 or networks <= 0:
+            raise BudgetError(f"node {NODES[node]}: Ron {ron:.4g} ohm, Coff {coff:.4g} F and bias conductance "
+                              f"{networks:.4g} S must all be positive")
+        r_body = (off.real - networks) / (w * coff) ** 2
+        return budget.Shunt(ron=ron, coff=coff, rp=1 / networks, r_body=r_body, c_block=c_block), fixed + coff
+
+    def arm(port, inner, off_mode, on_mode):
+        far, c_port = shunt(port, off_mode, on_mode)
+        near, c_inner = shunt(inner, off_mode, on_mode)
+        return budget.Arm(l_near=inductance[frozenset((NODES[inner], "ant"))],
+                          l_far=inductance[frozenset((NODES[port], NODES[inner]))],
+                          c_inner=c_inner, c_port=c_port, near=near, far=far)
+
+    antenna = y[("full", "tx")][0]
+    return budget.Network(tx=arm(1, 3, "tx", "rx"), rx=arm(2, 4, "rx", "tx"),
+                          c_ant=antenna.imag / w, r_line=1 / antenna.real, q=q)
+
+
+def pi_figures(net):
+    """TX and RX loss at 2.45 GHz from the Pi network's ABCD cascade, and isolation worst over the band."""
+    loss = {}
+    for mode in ("tx", "rx"):
+        s21 = budget.abcd_to_s(budget.path_abcd(net, mode, F0))[0, 1, 0]
+        loss[f"{mode}_il_db"] = -20 * math.log10(abs(s21))
+    loss["iso_db"] = budget.worst_isolation(net)
+    return loss
