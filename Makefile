@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables crossings picture generated models gds core venv clean
+.PHONY: all benches table test pytest signoff tables crossings picture generated models osdi gds core venv clean
 
 all: table
 
@@ -19,13 +19,19 @@ $(VENV)/.installed: requirements.txt
 models: venv
 	$(PYTHON) tools/junction_models.py
 
-benches: generated models core
+osdi: build/osdi/hurpi_shunt.osdi
+
+build/osdi/hurpi_shunt.osdi: models/hurpi_shunt.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
+
+benches: generated models osdi core
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 table: benches
 	$(PYTHON) tools/results_table.py $(BENCHES) > doc/results_tt.md
 
-test: generated models core pytest signoff
+test: generated models osdi core pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -50,10 +56,10 @@ core: gds models
 	signoff extract signoff/hurpi_core.toml hurpi_core -D core_netlist= --to build/magic
 	$(PYTHON) tools/core_netlist.py
 
-tables: models
+tables: models osdi
 	$(PYTHON) tools/sweep_shunts.py
 
-crossings: generated models core
+crossings: generated models osdi core
 	$(PYTHON) tools/crossings.py
 
 picture: gds

@@ -12,8 +12,8 @@ class NotCompressed(CompressionError):
 MIN_SAMPLES_PER_PERIOD = 8
 
 
-def fundamental_amplitude(t, v, freq, start, stop):
-    """Peak amplitude of the tone at freq in v over [start, stop].
+def fundamental(t, v, freq, start, stop):
+    """Complex amplitude P of the tone at freq in v over [start, stop], with v = Re(P exp(j 2 pi freq t)).
 
     A least-squares fit of offset, cosine and sine is used because ngspice
     steps are not uniform. The window is cut to a whole number of periods
@@ -37,7 +37,12 @@ def fundamental_amplitude(t, v, freq, start, stop):
     phase = 2 * np.pi * freq * t[inside]
     basis = np.column_stack((np.ones_like(phase), np.cos(phase), np.sin(phase)))
     solution, *_ = np.linalg.lstsq(basis, v[inside], rcond=None)
-    return float(np.hypot(solution[1], solution[2]))
+    return complex(solution[1], -solution[2])
+
+
+def fundamental_amplitude(t, v, freq, start, stop):
+    """Peak amplitude of the tone at freq in v over [start, stop], as fundamental gives it."""
+    return abs(fundamental(t, v, freq, start, stop))
 
 
 def dbm(v_peak, r=50.0):
