@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models gds core logic flow venv clean
+.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models osdi gds core logic flow venv clean
 
 all: table
 
@@ -19,13 +19,19 @@ $(VENV)/.installed: requirements.txt
 models: venv
 	$(PYTHON) tools/junction_models.py
 
-benches: generated models core
+osdi: build/osdi/hurpi_shunt.osdi
+
+build/osdi/hurpi_shunt.osdi: models/hurpi_shunt.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
+
+benches: generated models osdi core
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 table: benches
 	$(PYTHON) tools/results_table.py $(BENCHES) > doc/results_tt.md
 
-test: generated models core pytest signoff
+test: generated models osdi core pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -50,14 +56,14 @@ core: gds models
 	signoff extract signoff/hurpi_core.toml hurpi_core -D core_netlist= --to build/magic
 	$(PYTHON) tools/core_netlist.py
 
-tables: models
+tables: models osdi
 	$(PYTHON) tools/sweep_shunts.py
 
-crossings: generated models core
+crossings: generated models osdi core
 	$(PYTHON) tools/crossings.py
 
 # the body-resistor line of the schematic core, against the extraction's in the budget testbench of signoff run
-budget: generated models core
+budget: generated models osdi core
 	signoff sim $(CONFIG) budget --corner tt,ss_hot --schematic -j 2 --out build/budget_schematic
 
 picture: gds
@@ -72,7 +78,7 @@ flow: venv
 
 # the datasheet's plots, each from its own runs under build/plots
 PLOTS := build/plots
-plots: generated models core
+plots: generated models osdi core
 	mkdir -p $(PLOTS)
 	$(PYTHON) -c 'from hurpi import provenance; print(provenance.tree(".", "doc"))' > $(PLOTS)/tree.txt
 	signoff sim $(CONFIG) sp_tx sp_rx --corner tt,ss_hot -j 2 --out $(PLOTS)/sp
@@ -83,7 +89,7 @@ plots: generated models core
 	$(PYTHON) tools/plot_settling.py $(PLOTS)/settle --tree $(PLOTS)/tree.txt
 
 # input power at the tx devices' voltage rating, p1db at every corner into build/ratings
-ratings: generated models core
+ratings: generated models osdi core
 	$(PYTHON) tools/ratings.py
 
 # electrical tables of the datasheet from build/signoff, as the last signoff run left it
