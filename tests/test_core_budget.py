@@ -235,4 +235,4 @@ def test_budget_table_needs_every_corner(tmp_path):
     log.parent.mkdir(parents=True)
     log.write_text("sp_error_db = 0.0o4\n")
     with pytest.raises(budget_table.TableError, match="not a number"):
-        budget_table.read_figures(log)
+        budget_table.corner_figures(tmp_path, ["ff_hot"])

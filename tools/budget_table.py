@@ -3,16 +3,14 @@
 
 import argparse
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from hurpi import rst  # noqa: E402
+from hurpi import logs, rst  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 LOSS_LINES = (("inductor_q", "inductor Q"), ("ron", "Ron of the on shunts"), ("bias_networks", "bias networks"),
               ("coff_body", "Coff with the body resistors"), ("body_resistors", "of which the kit's body resistors"),
               ("rest", "mismatch and shared"), ("total", "total, budget network"),
@@ -31,26 +29,11 @@ class TableError(ValueError):
     pass
 
 
-def read_figures(log):
-    try:
-        text = pathlib.Path(log).read_text()
-    except OSError as error:
-        raise TableError(f"cannot read {log}: {error}") from None
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise TableError(f"{log}: {line.strip()!r} is not a number") from None
-    if "sp_error_db" not in figures:
-        raise TableError(f"{log}: no budget figures")
-    return figures
-
-
 def corner_figures(folder, corners):
-    return {corner: read_figures(pathlib.Path(folder) / "spec" / "budget" / corner / "command.log") for corner in corners}
+    try:
+        return logs.corner_figures(folder, "budget", corners, "sp_error_db")
+    except logs.LogError as error:
+        raise TableError(str(error)) from None
 
 
 def lines_table(runs, prefix, lines):
