@@ -29,27 +29,28 @@ xrs2 b s2 vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 * tx stack between its dc blocks. the blocks stay kit mims beside the element, because they follow the
 * mim corner as every other mim does, and their 4 ohm of on-state reactance folded into a parallel
 * element would read as about 9 ohm of ron
-.subckt hurpi_model_tx_unit rf g b vss ron=2.37 con=-2.2p coff=522f rp=10.2k vknee=6.56 vwidth=0.39
+.subckt hurpi_model_tx_unit rf g b vss ron=1e15 con=0 coff=0 rp=1e15 vknee=1e3 vwidth=1
 .model stack hurpi_shunt ron={ron} con={con} coff={coff} rp={rp} vknee={vknee} vwidth={vwidth}
 xupper rf d1 hurpi_model_dc_block
 nstack d1 s2 g stack
 xlower s2 b vss hurpi_model_tx_lower
 .ends hurpi_model_tx_unit
 
-.subckt hurpi_model_rx_unit rf g vss ron=2.35 con=186f coff=184f rp=57.7k vknee=1.71 vwidth=0.19
+.subckt hurpi_model_rx_unit rf g vss ron=1e15 con=0 coff=0 rp=1e15 vknee=1e3 vwidth=1
 .model single hurpi_shunt ron={ron} con={con} coff={coff} rp={rp} vknee={vknee} vwidth={vwidth}
 nsingle rf vss g single
 .ends hurpi_model_rx_unit
 
 * the shunt core of hurpi_core with one element per shunt unit. each element also carries the
 * extracted wiring of its node, shared between the units there, and ant_wire is that of the antenna node.
-* the defaults are the fit at tt, and the model bench passes each corner's own
+* the defaults leave every element open, so that a parameter lost on the way reads as a fault. the model
+* bench passes each corner's own
 .subckt hurpi_model_core ant txm txp rxm rxp gtx btx grx vss
-+ tx_near_ron=2.37 tx_near_con=-2.2p tx_near_coff=529f tx_near_rp=10.2k
-+ tx_far_ron=2.37 tx_far_con=-2.2p tx_far_coff=522f tx_far_rp=10.2k
-+ rx_near_ron=2.35 rx_near_con=210f rx_near_coff=208f rx_near_rp=57.8k
-+ rx_far_ron=2.35 rx_far_con=186f rx_far_coff=184f rx_far_rp=57.7k
-+ tx_vknee=6.56 tx_vwidth=0.39 rx_vknee=1.71 rx_vwidth=0.19 ant_wire=103f
++ tx_near_ron=1e15 tx_near_con=0 tx_near_coff=0 tx_near_rp=1e15
++ tx_far_ron=1e15 tx_far_con=0 tx_far_coff=0 tx_far_rp=1e15
++ rx_near_ron=1e15 rx_near_con=0 rx_near_coff=0 rx_near_rp=1e15
++ rx_far_ron=1e15 rx_far_con=0 rx_far_coff=0 rx_far_rp=1e15
++ tx_vknee=1e3 tx_vwidth=1 rx_vknee=1e3 rx_vwidth=1 ant_wire=0
 
 * antenna node
 xc_ant1 ant vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
@@ -82,11 +83,11 @@ xs_r2 rxp grx vss hurpi_model_rx_unit ron={rx_far_ron} con={rx_far_con} coff={rx
 
 * hurpi with hurpi_model_core in place of the drawn core and its well junctions
 .subckt hurpi_model ant tx rx tx_en en vdd vss
-+ tx_near_ron=2.37 tx_near_con=-2.2p tx_near_coff=529f tx_near_rp=10.2k
-+ tx_far_ron=2.37 tx_far_con=-2.2p tx_far_coff=522f tx_far_rp=10.2k
-+ rx_near_ron=2.35 rx_near_con=210f rx_near_coff=208f rx_near_rp=57.8k
-+ rx_far_ron=2.35 rx_far_con=186f rx_far_coff=184f rx_far_rp=57.7k
-+ tx_vknee=6.56 tx_vwidth=0.39 rx_vknee=1.71 rx_vwidth=0.19 ant_wire=103f
++ tx_near_ron=1e15 tx_near_con=0 tx_near_coff=0 tx_near_rp=1e15
++ tx_far_ron=1e15 tx_far_con=0 tx_far_coff=0 tx_far_rp=1e15
++ rx_near_ron=1e15 rx_near_con=0 rx_near_coff=0 rx_near_rp=1e15
++ rx_far_ron=1e15 rx_far_con=0 rx_far_coff=0 rx_far_rp=1e15
++ tx_vknee=1e3 tx_vwidth=1 rx_vknee=1e3 rx_vwidth=1 ant_wire=0
 
 * mode driver
 xdriver en tx_en gtx btx grx vdd vss hurpi_driver

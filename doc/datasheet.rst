@@ -201,8 +201,34 @@ change and glitch cases, the kit junction cards and the drawn core alone with id
 Model parameters and accuracy
 -----------------------------
 
-The Verilog-A model of the switch is not built yet, so this section holds no parameters and no accuracy
-figures.
+The Verilog-A model (models/hurpi_shunt.va, compiled with OpenVAF) is a two-terminal shunt element with a
+control input. Its mode follows the control voltage, on with Ron in parallel with Con and off with Coff in
+parallel with Rp. While off, a conductance up to 1/Ron sets in smoothly once the element's swing passes a
+knee voltage, which is the model's compression. The model switch (cells/hurpi_model.spice) places one element
+for each shunt unit of the drawn core, and keeps the transistor driver, the MIMs (the TX units' DC blocks
+among them), R_LINE and the inductor models of the transistor switch.
+
+The model testbench fits every element at each corner to AC runs of the extracted core at 2.45 GHz, at that
+corner's gate and island levels from the driver, and fits the knee to transient runs of the far units at
+rising swing. Each element also holds its node's share of the extracted wiring. The element is fitted to the
+node admittance at 2.45 GHz, so the model matches the transistors there by construction, and the band figures
+show how far the lumped element holds. The parameters come from the same CI run as the electrical table.
+
+.. include:: model_tables.rst
+
+The TX stacks showed no conduction up to 4.5 V of swing, the largest that the transient runs reach before
+the upper body forward-biases into its deep n-well (doc/notes/model-swing-limit.md). Their knee is therefore a
+lower bound, and so is the model's compression point. The model leaves out the frequency dependence of each
+unit beyond one R and one C for each state, the swing dependence of the capacitance, rectification and the
+charging of islands and bodies, device stress, switching transients and noise.
+
+Error budget
+------------
+
+The error budget (doc/error_budget.rst) splits the insertion loss and isolation of the extracted core among
+inductor Q, Ron, the bias networks, Coff with the kit's body resistors and the extracted wiring, each line from
+a run of its own, and checks the budget's network and a fitted Pi network against the sp testbenches. At
+ss_hot, the corner of the highest loss, the inductors take about 1.39 dB of the 1.62 dB transmit loss.
 
 Layout
 ------

@@ -5,9 +5,9 @@ module hurpi_shunt(a, b, ctl);
     input ctl;
     electrical a, b, ctl;
 
-    // on: ron in parallel with con, which is negative where the unit is inductive behind its blocks
+    // on: ron in parallel with con
     parameter real ron = 2.4 from (0:inf);
-    parameter real con = 0.0;
+    parameter real con = 0.0 from [0:inf);
 
     // off: coff with its loss as a parallel rp
     parameter real coff = 150e-15 from [0:inf);

@@ -21,8 +21,17 @@ def test_fit_recovers_a_known_element(units, series):
     on = node_admittance(known, True, fixed, units, series)
     off = node_admittance(known, False, fixed, units, series)
     fitted = shunt_model.fit_element(on, off, fixed, units, series)
-    for name in ("ron", "con", "coff", "rp"):
+    for name in ("ron", "coff", "rp"):
         assert getattr(fitted, name) == pytest.approx(getattr(known, name), rel=1e-9)
+    assert fitted.con_fitted == pytest.approx(known.con, rel=1e-9)
+    assert fitted.con == 0.0
+
+
+def test_positive_on_capacitance_is_kept():
+    known = Element(ron=2.35, con=186e-15, coff=184e-15, rp=57.7e3)
+    on, off = node_admittance(known, True, 0j, 1), node_admittance(known, False, 0j, 1)
+    fitted = shunt_model.fit_element(on, off, 0j, 1)
+    assert fitted.con == pytest.approx(186e-15, rel=1e-9) and fitted.con_fitted == fitted.con
 
 
 def test_fit_with_the_wrong_unit_count_is_off_by_that_factor():

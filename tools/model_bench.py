@@ -37,6 +37,8 @@ P1DB_POWERS = [0, 6, 12, 14, 17, 20, 22, 24, 26, 28, 30]
 P1DB_STEP_NS = 10
 P1DB_RAMP_NS = 2
 P1DB_CORNER = "tt"
+RECEIVE_DBM = 0
+RECEIVE_NS = 20
 TRANSISTOR_SWEEP_TOP_DBM = 22
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$")
@@ -304,6 +306,60 @@ wrdata p1db.txt v(ant_out) v(pa)
 """
 
 
+def receive_deck(header, netlist, model):
+    """A tone from the antenna in receive mode, a transient that a negative element capacitance would stop."""
+    amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (RECEIVE_DBM / 10))
+    pdk = os.environ["PDK_ROOT"]
+    return f"""hurpi model receive: receive mode of the model switch, a tone from the antenna
+{includes(header, netlist, "hurpi_model.spice", "hurpi_inductor.spice", "hurpi_wires.spice")}.include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include {ROOT}/benches/lna.inc
+
+* receive mode
+vdd vdd 0 {{vdd}}
+vlogic vlogic 0 {{vdd}}
+ven en_in 0 {{vdd}}
+vtx_en tx_en_in 0 0
+xbuf_en en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
+xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
+xdut ant tx rx tx_en en vdd 0 hurpi_model {model}
+{RECEIVE_NODESET}
+
+* antenna source, the idle pa port, lna
+vant_env ant_env 0 pwl(0 0 {P1DB_RAMP_NS}n {amplitude:.6g})
+bant source 0 v = v(ant_env)*sin(2*pi*{F0:g}*time)
+rant source ant_in 50
+cant ant_in ant 20p
+rpa tx_out 0 50
+cpa tx_out tx 20p
+xlna rx vdd 0 lna
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save rx source
+tran 10p {RECEIVE_NS}n 0 20p
+wrdata receive.txt v(rx) v(source)
+.endc
+.end
+"""
+
+
+def receive_figures(path):
+    """Loss from the available power at the antenna to the lna over the last half of the record, and its length."""
+    time, vectors, _ = wrdata.read_wrdata(path)
+    if len(vectors) != 2:
+        raise BenchError(f"{path}: {len(vectors)} vectors, the receive run writes 2")
+    stop = RECEIVE_NS * 1e-9
+    if time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{path}: the record stops at {time[-1] * 1e9:.3f} ns of {RECEIVE_NS} ns")
+    output, source = vectors
+    start = stop / 2
+    pin = compression.dbm(compression.fundamental_amplitude(time, source, F0, start, stop) / 2)
+    pout = compression.dbm(compression.fundamental_amplitude(time, output, F0, start, stop))
+    return {"model_rx_transient_loss_db": float(pin - pout), "model_rx_transient_ns": float(time[-1] * 1e9)}
+
+
 def p1db_figures(path):
     """Model P1dB over the sweep, the gain drop at the transistor sweep's top and the small-signal loss."""
     time, vectors, _ = wrdata.read_wrdata(path)
@@ -377,6 +433,7 @@ def main():
     printed = {"tx_il_error_db": abs(results["model", "tx"]["il_db"] - results["transistor", "tx"]["il_db"])}
     for name, value in elements.items():
         printed |= {f"{name}_ron_ohm": value.ron, f"{name}_con_ff": value.con * 1e15,
+                    f"{name}_con_fitted_ff": value.con_fitted * 1e15,
                     f"{name}_coff_ff": value.coff * 1e15, f"{name}_rp_kohm": value.rp / 1e3}
     for kind in ("tx", "rx"):
         ron, rp = shunt_model.worst(elements, f"{kind}_")
@@ -398,6 +455,13 @@ def main():
                     f"{source}_rl_rx_mode_db": results[source, "rx"]["rl_db"]}
     printed["rx_il_error_db"] = abs(printed["model_rx_il_db"] - printed["transistor_rx_il_db"])
     printed["iso_error_db"] = abs(printed["model_iso_db"] - printed["transistor_iso_db"])
+
+    # a receive-mode transient of the model, which must run to its end
+    run_deck(folder, "model_receive", receive_deck(header, netlist, model))
+    try:
+        printed |= receive_figures(folder / "model_receive" / "receive.txt")
+    except (compression.CompressionError, wrdata.WrdataError) as error:
+        raise BenchError(f"model receive: {error}") from None
 
     # model compression at the typical corner
     if corner == P1DB_CORNER:

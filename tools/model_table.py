@@ -15,7 +15,8 @@ PARAMETERS = (("tx_far_ron_ohm", "TX stack Ron (ohm)", "{:.2f}"), ("tx_far_coff_
               ("tx_far_rp_kohm", "TX stack Rp (kohm)", "{:.1f}"), ("tx_vknee_v", "TX stack knee (V), lower bound", "{:.2f}"),
               ("rx_far_ron_ohm", "RX shunt Ron (ohm)", "{:.2f}"), ("rx_far_coff_ff", "RX shunt Coff (fF)", "{:.0f}"),
               ("rx_far_rp_kohm", "RX shunt Rp (kohm)", "{:.1f}"), ("rx_vknee_v", "RX shunt knee (V)", "{:.2f}"),
-              ("rx_vwidth_v", "RX shunt knee width (V)", "{:.2f}"))
+              ("rx_vwidth_v", "RX shunt knee width (V)", "{:.2f}"),
+              ("tx_far_con_fitted_ff", "TX stack Con as fitted, held at 0 (fF)", "{:.0f}"))
 ACCURACY = (("model_tx_il_db", "transistor_tx_il_db", "TX insertion loss at 2.45 GHz (dB)"),
             ("model_rx_il_db", "transistor_rx_il_db", "RX insertion loss at 2.45 GHz (dB)"),
             ("model_iso_db", "transistor_iso_db", "isolation, worst over 2.40 to 2.48 GHz (dB)"),
@@ -46,6 +47,8 @@ def main(argv=None):
         for model, transistor, label in ACCURACY:
             rows.append([label] + [f"{value(figures, corner, model):.3f} / {value(figures, corner, transistor):.3f}"
                                    for corner in CORNERS])
+        rows.append(["RX loss in a receive transient at 0 dBm, model (dB)"]
+                    + [f"{value(figures, corner, 'model_rx_transient_loss_db'):.3f}" for corner in CORNERS])
         rows.append(["tx_il_error_db (row model_agreement, at most 0.3 dB)"]
                     + [f"{value(figures, corner, 'tx_il_error_db'):.4f}" for corner in CORNERS])
         parts += [f"Model against transistors on the extracted core, model / transistors ({args.run}):", "",
@@ -54,6 +57,9 @@ def main(argv=None):
         compressed = value(figures, "tt", "model_p1db_compressed")
         text = (f"{value(figures, 'tt', 'model_p1db_dbm'):.1f} dBm" if compressed
                 else f"above {value(figures, 'tt', 'model_p1db_sweep_top_dbm'):.0f} dBm, the top of its sweep")
+        if value(figures, "tt", "tx_knee_bound"):
+            text += (", an estimate that rests on the lower bound of the TX knee and lies beyond the swing that the "
+                     "knee's runs reach")
         parts += [f"The model's input 1 dB compression point at tt is {text}, with a gain drop of "
                   f"{p1db.get('model_gain_drop_22dbm_db', float('nan')):.4f} dB at 22 dBm.", ""]
     except logs.LogError as error:

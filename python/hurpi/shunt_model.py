@@ -17,12 +17,16 @@ class FitError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Element:
-    """One hurpi_shunt element: on resistance and capacitance, off capacitance and parallel resistance."""
+    """One hurpi_shunt element: on resistance and capacitance, off capacitance and parallel resistance.
+
+    con_fitted is the on capacitance as fitted, before it is held at 0 or above.
+    """
 
     ron: float
     con: float
     coff: float
     rp: float
+    con_fitted: float = 0.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -75,14 +79,20 @@ def parallel(admittance, freq=F0):
 
 
 def fit_element(on, off, fixed, units, series=0j, freq=F0):
-    """Element from the node's admittance with its shunts on and off."""
+    """Element from the node's admittance with its shunts on and off.
+
+    A negative on capacitance gives a parallel G and C a pole in the right
+    half plane, and a transient of the model then stops, so con is held at
+    0 or above. The TX units read a few pF negative behind their blocks,
+    which is a fraction of an ohm of series reactance.
+    """
     ron, con = parallel(element_admittance(on, fixed, units, series), freq)
     rp, coff = parallel(element_admittance(off, fixed, units, series), freq)
     if coff <= 0:
         raise FitError(f"off capacitance {coff:.4g} F is not positive")
     if rp <= ron:
         raise FitError(f"off resistance {rp:.4g} ohm is not above the on resistance {ron:.4g} ohm")
-    return Element(ron, con, coff, rp)
+    return Element(ron, max(con, 0.0), coff, rp, con_fitted=con)
 
 
 def worst(elements, prefix):
