@@ -54,19 +54,20 @@ signoff/pending.
    * - DR-5
      - medium
      - The mode logic has no clock, so static timing times no path and the slack rows print nothing.
-     - Not built yet. The logic view will be timed against a virtual clock with input and output delays,
-       and its flow script fails when no path is timed or a slack is not finite.
-     - flow rows, on signoff/pending
+     - The logic view is timed against a 20 ns virtual clock with input and output delays at the slow and
+       fast libraries with a 5% derate, and tools/flow.py fails when an output ends no timed path or a slack
+       is not finite.
+     - flow_routing, flow_setup_slack, flow_hold_slack
    * - DR-6
      - medium
      - The loss budget counted Ron twice and left out the kit's per-instance body resistors, which differ
        between a one-instance schematic and a per-finger extraction.
-     - The budget has a passive floor at Ron = 0 and separate lines for Ron, the bias networks, Coff with the
-       body resistors, and wiring. Its network of the design takes each unit's off parallel resistance from
-       the shunt tables, which hold the bias networks and the kit's body resistors together, so the body
-       resistor line reads 0 until the two are swept apart. The schematic against extracted comparison waits
-       for the drawn core.
-     - `python3 -m hurpi.figures budget`; sp_tx and sp_rx; drawn core on signoff/pending
+     - The plan's budget has a passive floor at Ron = 0. The budget of the drawn core takes each line from a
+       run of the extracted core with one mechanism made ideal, so the bias networks (choked at RF) and the
+       kit's body resistors (rbodymod = 0) have lines of their own (doc/error_budget.rst). The body-resistor
+       line reads about 0.06 dB on the one-instance schematic and 0.003 dB on the per-finger extraction at
+       tt (`make budget`).
+     - budget testbench, rows budget_agreement and budget_pi_agreement; `make budget`
    * - DR-7
      - low
      - The settling line allowed 50 to 150 ns of non-overlap while the driver waits three gate time
@@ -91,8 +92,8 @@ signoff/pending.
      - low
      - One wire-load file for the core only would leave the driver and its runs to the core without load
        once the core is drawn.
-     - hurpi_core_wires left every bench once the core was drawn; the budget still reads it as its
-       pre-layout wiring line (signoff/pending budget_wiring). hurpi_wires (driver pins and runs) stays.
+     - hurpi_core_wires left every bench once the core was drawn and is removed, because the budget now
+       takes the wiring from the extraction. hurpi_wires (driver pins and runs) stays.
      - settle; function
    * - DR-11
      - medium
@@ -135,8 +136,8 @@ signoff/pending.
      - Each d1 island charged through 60 kohm into its DC block and was still 0.2 V short of V_OFF 40 us
        after the edge, while p1db starts with the islands at V_OFF.
      - The island sequence charges the islands through the strong V_OFF phase before the hold phase
-       (doc/notes/driver-island-charging.md). Full power is allowed from island_ready_us; the datasheet
-       is not written yet.
+       (doc/notes/driver-island-charging.md). Full power is allowed from island_ready_us, as the datasheet
+       states.
      - island_ready at every corner; island_power rows ready_power_gate, ready_power_drain and
        ready_power_loss at ff_hot and ss_cold, 14 dBm applied at island_ready_us after an entry from receive
    * - DR-16
@@ -181,3 +182,115 @@ signoff/pending.
        interpreter.
      - A virtual environment under build/venv, made by the Makefile and used by `make`, `make test` and CI.
      - .ci/run on a fresh clone
+
+Review of the model, the logic view and the error budget
+--------------------------------------------------------
+
+The Verilog-A model, the logic view with its flow and the error budget of the drawn core were read and run
+by two reviewers with no part in them, one for the logic view and the budget, one for the model, each
+working concrete cases in copies of the project (mutants of the RTL, reruns of single decks with changed
+parameters). No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - DR-21
+     - medium
+     - The budget's choke went on each resistor's first terminal, which Magic writes bias side first for 10 of
+       34 resistors (all of unit t1b), so those stayed on the RF node with their end capacitance and read
+       as Coff loss. The Coff line read 0.0085 dB against 0.0037 dB with the chokes placed consistently.
+     - The choke goes on the RF end of each resistor, whichever terminal comes first, and a resistor with no
+       single RF end fails the run. The bias line takes only the conductance that each node loses.
+     - budget; tests/test_core_budget.py
+   * - DR-22
+     - medium
+     - The ABCD check compared a Pi cascade with the nodal solution of the same admittances, which are
+       diagonal, so it read 1e-15 dB and could not fail.
+     - A Pi network of lumped elements is fitted to the core runs (fixed capacitance from a run with an arm's
+       devices removed, Ron and a series capacitance, Coff with a series resistance, the bias networks'
+       resistance) and solved by its ABCD equations against the sp testbenches. Its loss lines are printed
+       beside those of the runs.
+     - budget_pi_agreement; tests/test_core_budget.py
+   * - DR-23
+     - medium
+     - The RTL left out the gate-level and strong-string decodes of the driver, so a slip there passed the
+       logic bench and the flow, and nothing compared the RTL with the netlist.
+     - LOGIC_R3
+     - logic_bench; tests/test_driver_logic.py
+   * - DR-24
+     - low
+     - The logic testbench took a permit's fall as instant, while the transistor permit discharges its MIM
+       through a 1 um device.
+     - LOGIC_R4
+     - logic_bench; benches/blocks/permit_tran.sp
+   * - DR-25
+     - low
+     - A budget run whose driver operating point fell back to a transient op, or whose levels were not those
+       of the mode, would have passed.
+     - The core decks seed the driver's operating point, and the run fails on a transient fallback and on
+       levels outside the mode.
+     - budget; tests/test_core_budget.py
+   * - DR-26
+     - low
+     - A unit whose gate net lost its label would have been left unshorted in the Ron run without a failure.
+     - The Ron run must find the devices of every unit of the arm. Isolation joins the sp agreement figure.
+     - budget; tests/test_core_budget.py
+   * - DR-27
+     - high
+     - The fitted on capacitance of the TX elements is about -2 pF, and a parallel G and negative C has a
+       pole in the right half plane, so a receive-mode transient of the model stopped at its first steps.
+     - Con is held at 0 or above in the fit and in the Verilog-A parameter, and its fitted value is
+       printed. The model bench runs a 20 ns receive transient at every corner, which must reach its end.
+     - model (model_rx_transient_loss_db, model_rx_transient_ns); tests/test_shunt_model.py
+   * - DR-28
+     - medium
+     - tx_il_error_db is exact by construction at 2.45 GHz, so the locked row tests the substitution only.
+       Halving the TX Coff moved it by 0.13 dB and passed.
+     - Own rows hold the RX loss and isolation of the model within 0.1 dB, and with Con held at 0 the fit is
+       no longer exact there. A slip in the circuit is caught through the fitted parameters, not the
+       agreement rows.
+     - model_rx_agreement, model_isolation_agreement
+   * - DR-29
+     - medium
+     - The model netlist's defaults were the tt fit, so a renamed parameter ran silently on tt values.
+     - Every default leaves its element open, so a parameter that does not arrive reads as a gross error.
+     - model_agreement, model_rx_agreement
+   * - DR-30
+     - medium
+     - The TX knee is not fitted from the simulation: no conduction shows up to 4.5 V of swing, the most the
+       runs reach before the upper body forward-biases, so the knee is set by that top and the onset width
+       is a fixed ratio. The RX width is fixed as well and fits poorly at ss_cold.
+     - Not fixed. The TX knee is printed and tabled as a lower bound (tx_knee_bound = 1), and the onset
+       widths stay fixed ratios. The compression term is only printed, no row reads it.
+     - model (tx_knee_bound); doc/notes/model-swing-limit.md
+   * - DR-31
+     - medium
+     - The model's P1dB of 26 dBm was printed as a figure, though it lies beyond the swing that the knee's
+       runs reach and rests on the knee's lower bound.
+     - The datasheet's table says so beside the figure.
+     - tools/model_table.py
+   * - DR-32
+     - low
+     - The planted fault of the model had no recorded run.
+     - The fault (TX DC blocks of 21 um squares in the unit and its drawing) was run at four corners before
+       it landed, with the TX unit Ron at 6.4 to 8.1 ohm against 4.0 ohm, and it runs in every CI run.
+     - fault tx_dc_block_small
+   * - DR-33
+     - low
+     - The fault is caught through reactance read as resistance, because the element's on resistance is its
+       parallel form and takes any unit reactance left beyond the model's own blocks.
+     - The row's text says so, and the fitted Con is printed beside it.
+     - model_tx_unit_on_resistance
+   * - DR-34
+     - low
+     - The fit runs drive the core's RF nodes from ideal sources, while the specification asks benches for a
+       real source impedance.
+     - Not changed. The block runs characterise the core's admittance at each node, for which the node
+       voltage must be set, and the switch testbenches that the rows compare keep their 50 ohm ports.
+     - model

@@ -99,13 +99,20 @@ On a machine with the tools below, from the project's root:
 
 | Command | Does |
 |---|---|
-| `make test` | what CI runs: the layout, its extraction, the measurement tests, and `signoff run` of signoff/hurpi.toml and signoff/hurpi_core.toml |
+| `make test` | what CI runs: the layout, its extraction, the Verilog-A model, the measurement tests, and `signoff run` of signoff/hurpi.toml and signoff/hurpi_core.toml |
 | `make` | runs the main testbenches at the typical corner and writes doc/results_tt.md |
 | `make gds` | draws build/gds/hurpi_core.gds with tools/layout_core.py |
 | `make core` | extracts the drawn core with Magic and writes build/extracted/hurpi_core_wells.spice |
 | `make tables` | sweeps the shunt units per corner into doc/shunt_tables.rst (not in CI) |
 | `make crossings` | runs each block's shortest testbench at the crossings of the ranges into doc/crossings.rst (not in CI) |
 | `make picture` | draws doc/hurpi_core_layout.png with KLayout |
+| `make osdi` | compiles models/hurpi_shunt.va with OpenVAF into build/osdi/hurpi_shunt.osdi |
+| `make logic` | runs the logic view's Icarus testbench and reset test |
+| `make flow` | runs the stock OpenROAD flow on the logic view into build/flow |
+| `make budget` | runs the budget testbench on the schematic core, for the body-resistor comparison of doc/error_budget.rst (not in CI) |
+| `make plots` | runs the testbenches behind the datasheet's plots and draws them into doc/ (not in CI) |
+| `make ratings` | runs p1db at every corner for the absolute maximum ratings in doc/ratings.rst (not in CI) |
+| `make datasheet COMMIT=...` | writes doc/datasheet_tables.rst from the last `signoff run` under build/signoff |
 
 The project needs these tools:
 
@@ -116,7 +123,10 @@ The project needs these tools:
 | Magic and Netgen | DRC, extraction and LVS of the drawn core, run by signoff |
 | KLayout | the kit's DRC deck, run by signoff, and the layout picture |
 | sky130A under `$PDK_ROOT` | device models, the sky130_fd_sc_hd buffers that drive the logic pins, and the DRC and LVS set-up |
-| Python 3.11 with venv | build/venv, made by the Makefile from requirements.txt (NumPy, pytest, gdstk) |
+| OpenVAF | compiles the Verilog-A shunt element for ngspice |
+| Icarus Verilog 13 | the logic view's testbench and reset test |
+| Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | the stock sky130hd flow of the logic view |
+| Python 3.11 with venv | build/venv, made by the Makefile from requirements.txt (NumPy, pytest, gdstk, matplotlib, pillow) |
 
 .ci/run installs what is missing, runs `make test`, then prints signoff/pending and its own duration.
 
@@ -156,13 +166,16 @@ both well junctions of every unit on the kit's cards with rs = 0 (doc/notes/junc
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a block: hurpi (top), hurpi_core, hurpi_tx_shunt, hurpi_rx_shunt, hurpi_wells, hurpi_driver, hurpi_inductor, hurpi_wires, and hurpi_core_wires (pre-layout wire estimate, read only by the budget) |
-| benches | ngspice testbenches of the rows, block testbenches under benches/blocks, and their generators |
+| cells | one SPICE subcircuit a block: hurpi (top), hurpi_core, hurpi_tx_shunt, hurpi_rx_shunt, hurpi_wells, hurpi_driver, hurpi_inductor, hurpi_wires, and hurpi_model (the switch with the Verilog-A element in place of each shunt unit) |
+| models | the Verilog-A shunt element |
+| rtl | the logic view of the driver's decode |
+| flow | the OpenROAD flow's configuration, constraints and slack report for the logic view |
+| benches | ngspice testbenches of the rows, block testbenches under benches/blocks, the logic testbench under benches/logic, and their generators |
 | python/hurpi | measurement code: Touchstone, loss, isolation, return loss, P1dB, settling, error budget, and the tables and tree line of the generated pages |
-| tools | the layout script, the extraction's netlist filter, the junction cards, the shunt tables, the crossings and the step study |
+| tools | the layout script, the extraction's netlist filter, the junction cards, the command testbenches (model, budget, logic, flow), the shunt tables, the crossings, the step study, the plots and the generated pages |
 | tests | tests of the measurement code, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | the configurations, the locked limits and the pending list |
-| doc | design review, shunt tables, crossings, step study, layout picture, notes on design failures |
+| doc | datasheet with its tables, plots and ratings, error budget, design review, shunt tables, crossings, step study, layout picture, notes on design failures |
 
 ## Open items
 
