@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models gds core logic flow venv clean
+.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models gds core logic flow permit venv clean
 
 all: table
 
@@ -69,6 +69,17 @@ logic: venv
 
 flow: venv
 	$(PYTHON) tools/flow.py
+
+# the permits' rise and fall, and the driver with its pins back within a permit's fall, into build/permit
+PERMIT := build/permit
+permit: models
+	mkdir -p $(PERMIT)
+	printf '%s\n' '# written by make permit' 'include = "signoff/hurpi.toml"' '' \
+	  '[[bench]]' 'name = "permit_tran"' 'deck = "benches/blocks/permit_tran.sp"' 'minutes = 10' '' \
+	  '[[bench]]' 'name = "driver_window"' 'deck = "benches/blocks/driver_window.sp"' 'minutes = 10' \
+	  > $(PERMIT)/permit.toml
+	signoff sim $(PERMIT)/permit.toml permit_tran driver_window --corner tt,ss_hot,ss_cold,ff_hot -j 2 \
+	  --out $(PERMIT)/signoff
 
 # the datasheet's plots, each from its own runs under build/plots
 PLOTS := build/plots
