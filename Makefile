@@ -78,7 +78,7 @@ flow: venv
 
 # the permits' rise and fall, and the driver with its pins back within a permit's fall, into build/permit
 PERMIT := build/permit
-permit: models
+permit: models osdi
 	mkdir -p $(PERMIT)
 	printf '%s\n' '# written by make permit' 'include = "signoff/hurpi.toml"' '' \
 	  '[[bench]]' 'name = "permit_tran"' 'deck = "benches/blocks/permit_tran.sp"' 'minutes = 10' '' \
