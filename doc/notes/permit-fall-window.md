@@ -28,13 +28,13 @@ driver_window runs the driver with the core's six shunt units (each RF node retu
 | s2, mid, d1 at their lowest (V) | 0.66, 0.50, 0.88 | 0.56, 0.45, 0.76 | 0.50, 0.41, 0.80 | 0.81, 0.58, 0.92 |
 | their operating point (V) | 1.015 | 0.903 | 0.934 | 1.095 |
 | islands within 50 mV after the TX_EN return (us) | 0.33 | 0.43 | 1.78 | 0.25 |
-| the same after an ordinary entry from receive (us) | 0.25 | 0.45 | 2.04 | 0.17 |
+| the same after an ordinary entry from receive (us) | 0.48 | 0.64 | 2.04 | 0.38 |
 | islands released before the RX release (ns) | 4.2 | 6.5 | 6.0 | 3.0 |
 | RX release after the TX_EN return (ns) | 0.21 | 0.30 | 0.31 | 0.13 |
 | highest island (V) | 0.31 | 0.27 | 0.32 | 0.29 |
 | largest TX node excursion, window and ordinary (mV) | 191, 210 | 136, 137 | 172, 183 | 194, 204 |
 
-The transistor driver therefore behaves as the logic view does. In the TX case the islands fall through a still conducting stack (its gates at 1.44 V or more) and the TX arm is released before they are charged again, so they recover through their own resistors. They are back within 50 mV no more than 0.08 us later than after an ordinary entry from receive, and sooner at the slow corners. Switching is specified with the power amplifier off and full power only from island_ready_us, so the case adds no stress. In the RX case the islands rise to about 0.3 V for a few nanoseconds and fall back while the RX gates are still up, and the TX node moves less than in an ordinary mode change.
+The transistor driver therefore behaves as the logic view does. In the TX case the islands fall through a still conducting stack (its gates at 1.44 V or more) and the TX arm is released before they are charged again, so they recover through their own resistors. They are back within 50 mV sooner than after an ordinary entry from receive at every corner, because they fell only part of the way to 0 V (mid, the deepest, by 47% to 56%). Switching is specified with the power amplifier off and full power only from island_ready_us, so the case adds no stress. In the RX case the islands rise to about 0.3 V for a few nanoseconds and fall back while the RX gates are still up, and the TX node moves less than in an ordinary mode change.
 
 ## Fix
 
@@ -48,4 +48,4 @@ The harness gives every permit a fall delay, 4 ns (7 ns for the strong timer) in
 
 The 273 failures all fall within a permit fall of a permit's input: the TX release of the example above, the RX release right after the islands were released for a few nanoseconds, and the islands grounded or released within a fall of the gates' own change. With zero fall delay the same testbench fails nothing.
 
-The runs are `make permit` (permit_tran and driver_window at tt, ss_hot, ss_cold and ff_hot, about 2 minutes each on one core).
+The figures are from `make permit` at commit 68c8c43 (permit_tran and driver_window at tt, ss_hot, ss_cold and ff_hot, 7 min 48 s on two cores, about 2 min per run).
