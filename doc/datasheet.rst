@@ -230,6 +230,40 @@ inductor Q, Ron, the bias networks, Coff with the kit's body resistors and the e
 a run of its own, and checks the budget's network and a fitted Pi network against the sp testbenches. At
 ss_hot, the corner of the highest loss, the inductors take about 1.39 dB of the 1.62 dB transmit loss.
 
+Logic view
+----------
+
+rtl/hurpi_mode.sv holds the driver's decode in SystemVerilog. The driver's permits and timers are RC delays,
+so they are input pins of the logic, which holds no clock and no loop.
+
+==============  ====  ==========================================================================
+Port            Dir   Function
+==============  ====  ==========================================================================
+en              in    EN pin, 0 isolates both arms
+tx_en           in    TX_EN pin, 1 selects transmit
+grx             in    RX gate level as sensed
+tx_permit       in    tx_ready has been high for the TX release delay
+rx_permit       in    island_ground has been high for one permit delay
+ground_permit   in    GTX has been high for one permit delay
+charge_permit   in    GRX has been high for one permit delay
+gate_done       in    the gate divider's timer after an isolate request has run out
+strong_done     in    the V_OFF string's timer after a release has run out
+tx_isolate      out   1 turns the TX shunts on (GTX high)
+rx_isolate      out   1 turns the RX shunts on (GRX high)
+tx_ready        out   starts the TX release delay
+island_ground   out   1 grounds BTX and starts the RX release delay
+gate_strong     out   1 runs the 114 kohm gate divider
+voff_strong     out   1 runs the strong V_OFF string
+==============  ====  ==========================================================================
+
+A self-checking Icarus testbench wraps the logic in models of the permits (with the fall time of the
+transistor permit) and the gate networks and runs every mode change in both pin orders, glitches shorter than
+the release delay and a seeded random walk, and a reset test starts from power-up with the pins unknown. A
+test compares each gate of the RTL with the driver's netlist over every input combination. The stock
+OpenROAD flow on sky130hd places and routes it and times it against a 20 ns virtual clock with input and
+output delays at the slow and fast libraries with a 5% derate. The figures are the logic and flow rows of
+the electrical table.
+
 Layout
 ------
 

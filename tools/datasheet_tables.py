@@ -60,8 +60,14 @@ def number(value):
     return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
 
 
+# command testbenches that simulate no netlist of the switch
+VIEWS = {"logic": "logic view (Icarus)", "flow": "logic view (OpenROAD)"}
+
+
 def netlist(run, bench, value):
-    """Extracted core, schematic, or signoff's own word, for the run that gave value."""
+    """Extracted core, schematic, another view, or signoff's own word, for the run that gave value."""
+    if bench in VIEWS:
+        return VIEWS[bench]
     if value.netlist == "layout":
         return "extracted"
     folder = run / "spec" / bench / value.where.replace(" ", "_")

@@ -162,6 +162,26 @@ both well junctions of every unit on the kit's cards with rs = 0 (doc/notes/junc
 
 ![hurpi_core](doc/hurpi_core_layout.png)
 
+## Model, logic view and error budget
+
+The Verilog-A model (models/hurpi_shunt.va) is one shunt element with an on state (Ron and Con), an off state
+(Coff and Rp) and a smooth onset of conduction past a knee voltage of the off element's swing.
+cells/hurpi_model.spice places one element for each shunt unit, beside the same MIMs, R_LINE, inductors and
+driver as the transistor switch. The model testbench fits every element to runs of the extracted core at each
+corner and compares the model's sp testbenches with the transistors'. The datasheet lists the parameters and
+the accuracy.
+
+The logic view (rtl/hurpi_mode.sv) is the driver's decode: the two isolate requests, the cross-coupled release,
+the island sequence and the strong phases of the gate divider and the V_OFF string. The driver's permits and
+timers are RC delays, so they enter as input pins, and the logic holds no clock and no loop. A self-checking
+Icarus testbench wraps it in models of the permits and gate networks, a reset test starts from unknown inputs,
+and a test compares each gate of the RTL with the driver's netlist. The stock OpenROAD flow on sky130hd routes
+it and times it against a virtual clock at the slow and fast libraries with a 5% derate.
+
+The error budget (doc/error_budget.rst) splits the loss and isolation of the extracted core among inductor Q,
+Ron, the bias networks, Coff with the kit's body resistors and the extracted wiring, each line from a run of the
+core with that mechanism made ideal, and checks the result against the sp testbenches.
+
 ## Files
 
 | Folder | Contents |
