@@ -109,7 +109,7 @@ in that case.
 Electrical characteristics
 --------------------------
 
-The rows below are those of the specification, from the CI run of commit aefb8d1 (``signoff run`` of the
+The rows below are those of the specification, from the CI run of commit 3c2f11f (``signoff run`` of the
 whole switch and of the drawn core). Every testbench of the switch simulates the extracted core with the
 schematic driver and the lumped inductors. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and
 capacitors high), ss_cold (1.62 V, -40 C, high) and ff_hot (1.98 V, 85 C, low).
@@ -121,21 +121,22 @@ capacitors high), ss_cold (1.62 V, -40 C, high) and ff_hot (1.98 V, 85 C, low).
 The transmit path does not compress by 1 dB within the p1db sweep, which ends at 22 dBm with the gain down by
 less than 0.01 dB at every corner. The P1dB figure of 22 dBm is therefore a lower bound. The TX devices reach
 their 1.98 V rating before the path compresses, from 19.5 dBm at ff_hot (see Absolute maximum ratings). The
-model, logic and flow rows are not built yet and read as not measured.
+model row compares the Verilog-A model with the transistors (see Model parameters and accuracy), and the logic
+and flow rows come from the logic view (see Logic view).
 
 .. figure:: datasheet_sparameters.png
    :width: 100%
 
    Insertion loss, isolation and return loss of both modes from 2.3 to 2.6 GHz at tt and at ss_hot, the corner
-   of the highest transmit loss in the CI run of aefb8d1. The band of 2.40 to 2.48 GHz is shaded and the limits
-   are dotted. ``make plots`` at commit 35f8fa4 (sp_tx and sp_rx), extracted hurpi_core with the schematic
+   of the highest transmit loss in the CI run of 3c2f11f. The band of 2.40 to 2.48 GHz is shaded and the limits
+   are dotted. ``make plots`` at commit db60d94 (sp_tx and sp_rx), extracted hurpi_core with the schematic
    hurpi_driver. Script: tools/plot_sparameters.py.
 
 .. figure:: datasheet_compression.png
    :width: 100%
 
    Transmit gain against available input power, and the largest peak voltages of any TX device, at tt. The 1 dB
-   point lies above the sweep. ``make plots`` at commit 35f8fa4 (p1db), extracted hurpi_core with the schematic
+   point lies above the sweep. ``make plots`` at commit db60d94 (p1db), extracted hurpi_core with the schematic
    hurpi_driver. Script: tools/plot_compression.py.
 
 Mode changes
@@ -163,7 +164,7 @@ ready_power_gate, ready_power_drain and ready_power_loss).
 
    Loss of the selected path after a TX_EN edge in each direction at tt, with a 0 dBm tone, and its difference
    from the settled loss. The island level and slope at the end of each record are printed below the plot.
-   ``make plots`` at commit 35f8fa4 (settle), extracted hurpi_core with the schematic hurpi_driver. Script:
+   ``make plots`` at commit db60d94 (settle), extracted hurpi_core with the schematic hurpi_driver. Script:
    tools/plot_settling.py.
 
 Supply current
@@ -271,7 +272,7 @@ hurpi_core contains the TX shunt units with their DC blocks and feed-forward MIM
 capacitors, C_ANT, R_LINE and every bias resistor in 1096 x 347 um. The three TX units and the three RX units are
 identical instances, and the two devices of each TX stack are mirror images. The four inductors are placed off
 the core on the RF nets, and the driver is simulated from its schematic. The core passes DRC (KLayout and Magic)
-and LVS in the CI run of aefb8d1.
+and LVS in the CI run of 3c2f11f.
 
 .. figure:: hurpi_core_layout.png
    :width: 100%
@@ -302,17 +303,20 @@ outside the core.
 Not met or not measured
 -----------------------
 
-Every binding row that is built was met at every corner in the CI run of aefb8d1. These items are open:
+Every row of the specification was met at every corner in the CI run of 3c2f11f, and every planted fault
+was caught. These items are open or bounded:
 
-- The Verilog-A model, its fit to the block runs and its agreement row with the transistors are not built, and
-  neither is the planted circuit fault that must move a figure of the model.
-- The logic view, its Icarus bench, its reset test and its OpenROAD flow, with their rows and planted fault, are
-  not built.
-- The error budget's wiring line still reads the pre-layout wire estimate, and its line for Coff loss and the
-  kit's per-instance body resistors reads 0.
-- V_OFF reads 1.131 V in the driver's block run at ff, 1.98 V and -40 C, above its 1.1 V window. No CI corner
-  pairs fast transistors with cold, and the mend is not tried yet.
-- The 1 dB compression point is not measured, only bounded at 22 dBm.
-- The figures of this datasheet come from the CI run of aefb8d1, from ``make plots`` at commit 35f8fa4 and from
-  ``make ratings`` at commit 2d61b2a, not from the final run. The testbenches and cells of those commits are
-  those of aefb8d1, except that p1db also writes the device voltages over its sweep.
+- V_OFF holds its 0.9 to 1.1 V window at the sign-off corners but not over the whole range. An operating
+  point of the driver reads 0.897 V at ff, 1.62 V and 85 C and 1.137 V at tt, 1.98 V and -40 C. Three
+  recorded attempts within the design (doc/notes/voff-window-attempts.md) did not close it, because a level
+  that is a fraction of VDD fits the window only at exactly 0.556 VDD. The device-voltage rows that V_OFF
+  protects are met at the sign-off corners.
+- The 1 dB compression point of the transistor switch is not measured, only bounded at 22 dBm, and the TX
+  devices reach their rating first (Absolute maximum ratings).
+- The model's TX knee and its compression point are lower bounds, because the TX stacks did not conduct
+  within the swing that the knee's runs reach.
+- The supply current of 0.333 uA at tt is within its 1 uA row. The crossings of the ranges outside CI are in
+  doc/crossings.rst, where the whole switch ran in small signal only.
+- The electrical, budget and model tables come from the CI run of 3c2f11f. The plots come from ``make plots``
+  and the ratings from ``make ratings``, each at the commit that its caption or run line names, with the
+  same cells and testbenches.

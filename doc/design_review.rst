@@ -5,7 +5,7 @@ The plan was broken by working concrete cases through it, and each case that hel
 fix and the run that covers it. Cases DR-1 to DR-11 come from the first review of the plan, DR-12 from a
 second one, DR-13 to DR-20 from the review of the first circuit. A run named in the last column is a row of
 signoff/hurpi.toml unless it is called a block run, and every such row that is built was met at its corners in the CI run of
-commit aefb8d1 on 2026-12-24, on the extracted core (README, Results). What is not built yet is on
+commit 3c2f11f on 2026-12-24, on the extracted core (README, Results). What stays open is on
 signoff/pending.
 
 .. list-table::
@@ -221,13 +221,20 @@ parameters). No requirement was eased.
      - medium
      - The RTL left out the gate-level and strong-string decodes of the driver, so a slip there passed the
        logic bench and the flow, and nothing compared the RTL with the netlist.
-     - LOGIC_R3
+     - The RTL holds the strong phases of the gate divider and the V_OFF string, with the two timers as
+       input pins, and the testbench checks when each string runs. A test derives each gate of the driver
+       from its transistors and compares it with the RTL over all 512 input combinations. 14 slips of the
+       RTL, the review's among them, fail the bench (doc/notes/logic-view-strong-strings.md).
      - logic_bench; tests/test_driver_logic.py
    * - DR-24
      - low
      - The logic testbench took a permit's fall as instant, while the transistor permit discharges its MIM
        through a 1 um device.
-     - LOGIC_R4
+     - The permit's fall was measured at 2.9 to 6.3 ns (make permit), and the testbench models it. Within
+       that window the transistor driver releases an arm on a permit still high, as the RTL does. A run of the
+       driver with TX_EN back inside the window (benches/blocks/driver_window.sp) showed the islands back
+       within 50 mV sooner than after an ordinary entry, so the window is allowed for in the checks with
+       that reason (doc/notes/permit-fall-window.md).
      - logic_bench; benches/blocks/permit_tran.sp
    * - DR-25
      - low

@@ -29,7 +29,7 @@ inductors of Q = 10 lose more than the 2.0 dB that the specification allows, so 
 
 ## Results
 
-All figures come from one `.ci/run` of commit aefb8d1 on 2026-12-24 in a fresh clone with an empty HOME
+All figures come from one `.ci/run` of commit 3c2f11f on 2026-12-24 in a fresh clone with an empty HOME
 (`signoff run signoff/hurpi.toml` and `signoff run signoff/hurpi_core.toml`). Every testbench of the switch
 simulates the extracted core (Magic, capacitance only, with hurpi_wells for the well junctions), the
 schematic driver and the lumped inductor models. The shunt-unit rows (off capacitance and resistance) are
@@ -48,7 +48,9 @@ block runs of the schematic units. Corners are those of the specification: tt (1
 | Settling after a TX_EN edge (us) | at most 1 | 0.396 | 0.518 | 0.530 | 0.308 |
 | Supply current, worse mode (uA) | at most 1, tt only | 0.333 | | | |
 | Function through the pins, routed | 1 | 1 in 5 of 5 samples, 1 | 1 | 1 | 1 |
-| Model, logic and flow rows | | not built, on signoff/pending | | | |
+| Model against transistors, TX loss (dB) | at most 0.3 | 0.0004 | 0.0003 | 0.0004 | 0.0005 |
+| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 (Icarus, no corner) | | | |
+| Flow: routing violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 2.248, 1.274 (slow and fast libraries) | | | |
 
 P1dB is a lower bound at every corner. The sweep ends at 22 dBm, where the gain has fallen by less than
 0.01 dB (doc/notes/p1db-above-sweep.md). The project's own rows of the same run:
@@ -70,6 +72,10 @@ P1dB is a lower bound at every corner. The sweep ends at 22 dBm, where the gain 
 | TX unit off parallel resistance (kohm) | at least 4.5 | 6.37 | 5.69 | 5.76 | 6.86 |
 | RX unit off parallel resistance (kohm) | at least 9 | 12.23 | 9.30 | 10.06 | 15.83 |
 | Drawn core alone, TX loss with ideal ports (dB) | at most 2.0 | 1.546 | 1.614 | 1.573 | 1.574 |
+| Model against transistors, RX loss and isolation (dB) | at most 0.1 each | 0.007, 0.0006 | 0.003, 0.0008 | 0.005, 0.0006 | 0.010, 0.0008 |
+| Model TX and RX unit Ron (ohm) | at most 4.0 | 2.37, 2.35 | 3.20, 3.28 | 2.31, 2.29 | 2.62, 2.62 |
+| Model TX and RX unit off resistance (kohm) | at least 4.5, 9 | 10.2, 57.7 | 11.5, 51.9 | 10.9, 53.6 | 9.3, 62.0 |
+| Error budget against the sp testbenches, core runs and fitted Pi network (dB) | at most 0.1 each | 0.004, 0.004 | 0.002, 0.002 | 0.003, 0.003 | 0.004, 0.004 |
 
 Figures printed beside the rows in the same run:
 
@@ -85,13 +91,16 @@ Figures printed beside the rows in the same run:
 
 The supply current is within its row but above 0.1 uA, because the TX gate-level divider draws 0.11 uA in
 every mode (doc/notes/en-drop-gate-oxide.md). The layout configuration passed DRC (KLayout and Magic), LVS
-and extraction, and its planted layout fault failed LVS as it must. The crossings of the ranges outside CI
+and extraction, and its planted layout fault failed LVS as it must. The three planted faults of the switch were
+caught: the TX drive taken from the RX arm by tx_insertion_loss (15.3 dB at ff_hot), TX DC blocks of the wrong size in
+the unit and its drawing by the model's TX unit Ron (6.4 to 8.1 ohm), and an early island ground in the logic view
+by logic_bench (12544 failures). The crossings of the ranges outside CI
 are in doc/crossings.rst.
 
-CI took 383 s on 8 cores. A `.ci/run` of the earlier commit b13e1fb, whose testbenches differ only in the
-operating-point seed of island_power, held to two cores of this machine with `taskset -c 0,1` took 1109 s,
-within the 120-minute limit. Most of the simulator time
-is the four settle runs, of about 5 minutes each with eight runs at once.
+Both configurations ended SIGNOFF PASS. CI took 650 s on 8 cores. A `.ci/run` of commit db60d94, which differs
+from 3c2f11f in the datasheet's table generator, one row's description and documents, held to two cores of this
+machine with `taskset -c 0,1`, took 1304 s and also ended SIGNOFF PASS for both, within the 120-minute limit.
+Most of the simulator time is the four settle runs, of about 5 minutes each with eight runs at once.
 
 ## Use
 
@@ -109,6 +118,7 @@ On a machine with the tools below, from the project's root:
 | `make osdi` | compiles models/hurpi_shunt.va with OpenVAF into build/osdi/hurpi_shunt.osdi |
 | `make logic` | runs the logic view's Icarus testbench and reset test |
 | `make flow` | runs the stock OpenROAD flow on the logic view into build/flow |
+| `make permit` | runs the driver's permits and the driver with a pin back within a permit's fall, into build/permit (not in CI) |
 | `make budget` | runs the budget testbench on the schematic core, for the body-resistor comparison of doc/error_budget.rst (not in CI) |
 | `make plots` | runs the testbenches behind the datasheet's plots and draws them into doc/ (not in CI) |
 | `make ratings` | runs p1db at every corner for the absolute maximum ratings in doc/ratings.rst (not in CI) |
@@ -199,6 +209,6 @@ core with that mechanism made ideal, and checks the result against the sp testbe
 
 ## Open items
 
-Everything not met or not built yet is listed in signoff/pending with its reason: the Verilog-A model, the
-logic view with its flow, the datasheet, their planted faults, the error budget's wiring and body-resistor
-lines, and V_OFF at the fast cold crossing.
+signoff/pending lists what stays open with its reason. V_OFF holds its 0.9 to 1.1 V window at the sign-off
+corners but spans 0.897 V to 1.137 V over the whole supply and temperature range, and three recorded attempts
+within the design did not close it (doc/notes/voff-window-attempts.md).
