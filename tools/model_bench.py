@@ -264,85 +264,68 @@ def sp_figures(folder, name, mode):
         raise BenchError(f"{name}: {error}") from None
 
 
+def transient_deck(header, netlist, model, title, mode, sources, record, stop):
+    """A transient of the model switch in one mode, its pins driven by kit buffers and the rx port by the lna."""
+    pdk = os.environ["PDK_ROOT"]
+    tx_en, nodeset = ("{vdd}", transmit_nodeset()) if mode == "transmit" else ("0", RECEIVE_NODESET)
+    names = " ".join(record)
+    return f"""hurpi model {title}
+{includes(header, netlist, "hurpi_model.spice", "hurpi_inductor.spice", "hurpi_wires.spice")}.include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include {ROOT}/benches/lna.inc
+
+* {mode} mode
+vdd vdd 0 {{vdd}}
+vlogic vlogic 0 {{vdd}}
+ven en_in 0 {{vdd}}
+vtx_en tx_en_in 0 {tx_en}
+xbuf_en en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
+xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
+xdut ant tx rx tx_en en vdd 0 hurpi_model {model}
+{nodeset}
+
+{sources}
+xlna rx vdd 0 lna
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {names}
+tran 10p {stop}n 0 20p
+wrdata {title.split(":")[0]}.txt {" ".join(f"v({name})" for name in record)}
+.endc
+.end
+"""
+
+
 def p1db_deck(header, netlist, model):
     points = ["0 0"]
     for index, power in enumerate(P1DB_POWERS):
         amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
         points += [f"{index * P1DB_STEP_NS + P1DB_RAMP_NS}n {amplitude:.6g}", f"{(index + 1) * P1DB_STEP_NS}n {amplitude:.6g}"]
-    stop = len(P1DB_POWERS) * P1DB_STEP_NS
-    pdk = os.environ["PDK_ROOT"]
-    return f"""hurpi model p1db: transmit compression of the model switch, swept power
-{includes(header, netlist, "hurpi_model.spice", "hurpi_inductor.spice", "hurpi_wires.spice")}.include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include {ROOT}/benches/lna.inc
-
-* transmit mode
-vdd vdd 0 {{vdd}}
-vlogic vlogic 0 {{vdd}}
-ven en_in 0 {{vdd}}
-vtx_en tx_en_in 0 {{vdd}}
-xbuf_en en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
-xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
-xdut ant tx rx tx_en en vdd 0 hurpi_model {model}
-{transmit_nodeset()}
-
-* power amplifier steps, antenna, lna
+    sources = f"""* power amplifier steps, antenna
 vpa_env pa_env 0 pwl({" ".join(points)})
 bpa pa 0 v = v(pa_env)*sin(2*pi*{F0:g}*time)
 rpa pa pa_out 50
 cpa pa_out tx 20p
 rant ant_out 0 50
-cant ant ant_out 20p
-xlna rx vdd 0 lna
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save ant_out pa
-tran 10p {stop}n 0 20p
-wrdata p1db.txt v(ant_out) v(pa)
-.endc
-.end
-"""
+cant ant ant_out 20p"""
+    return transient_deck(header, netlist, model, "p1db: transmit compression of the model switch, swept power",
+                          "transmit", sources, ["ant_out", "pa"], len(P1DB_POWERS) * P1DB_STEP_NS)
 
 
 def receive_deck(header, netlist, model):
     """A tone from the antenna in receive mode, a transient that a negative element capacitance would stop."""
     amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (RECEIVE_DBM / 10))
-    pdk = os.environ["PDK_ROOT"]
-    return f"""hurpi model receive: receive mode of the model switch, a tone from the antenna
-{includes(header, netlist, "hurpi_model.spice", "hurpi_inductor.spice", "hurpi_wires.spice")}.include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include {ROOT}/benches/lna.inc
-
-* receive mode
-vdd vdd 0 {{vdd}}
-vlogic vlogic 0 {{vdd}}
-ven en_in 0 {{vdd}}
-vtx_en tx_en_in 0 0
-xbuf_en en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
-xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
-xdut ant tx rx tx_en en vdd 0 hurpi_model {model}
-{RECEIVE_NODESET}
-
-* antenna source, the idle pa port, lna
+    sources = f"""* antenna source, the idle pa port
 vant_env ant_env 0 pwl(0 0 {P1DB_RAMP_NS}n {amplitude:.6g})
 bant source 0 v = v(ant_env)*sin(2*pi*{F0:g}*time)
 rant source ant_in 50
 cant ant_in ant 20p
 rpa tx_out 0 50
-cpa tx_out tx 20p
-xlna rx vdd 0 lna
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save rx source
-tran 10p {RECEIVE_NS}n 0 20p
-wrdata receive.txt v(rx) v(source)
-.endc
-.end
-"""
+cpa tx_out tx 20p"""
+    return transient_deck(header, netlist, model, "receive: receive mode of the model switch, a tone from the antenna",
+                          "receive", sources, ["rx", "source"], RECEIVE_NS)
 
 
 def receive_figures(path):
