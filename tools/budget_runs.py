@@ -258,12 +258,14 @@ def main():
 
     # one file a variant
     (folder / "header_body.spice").write_text(without_body_resistors(header, folder))
+    choked, bare = choke_resistors(netlist), drop_wiring(netlist)
+    schematic = is_schematic(netlist)
     variants = {
         "full": {"tx": netlist, "rx": netlist},
         "ron": {"tx": short_on_shunts(netlist, "rx"), "rx": short_on_shunts(netlist, "tx")},
-        "bias": {"tx": choke_resistors(netlist), "rx": choke_resistors(netlist)},
+        "bias": {"tx": choked, "rx": choked},
         "body": {"tx": netlist, "rx": netlist},
-        "wiring": {"tx": drop_wiring(netlist), "rx": drop_wiring(netlist)},
+        "wiring": {"tx": bare, "rx": bare},
         "open": {"tx": short_on_shunts(netlist, "rx", remove=True), "rx": short_on_shunts(netlist, "tx", remove=True)},
     }
 
@@ -285,7 +287,7 @@ def main():
 
     sp = {}
     for mode in ("tx", "rx"):
-        run(folder, f"switch_{mode}", switch_deck(mode, header_path, netlist_path, kit, is_schematic(netlist)), environment_vars)
+        run(folder, f"switch_{mode}", switch_deck(mode, header_path, netlist_path, kit, schematic), environment_vars)
         source = folder / f"switch_{mode}.s3p"
         (folder / "hurpi.s3p").rename(source)
         for name, value in bench_figures.sp(source, mode).items():
@@ -318,7 +320,7 @@ def main():
             figures[f"pi_{arm}_{place}_ron_ohm"] = element.ron
             figures[f"pi_{arm}_{place}_coff_ff"] = element.coff * 1e15
             figures[f"pi_{arm}_{place}_rp_kohm"] = element.rp / 1e3
-    figures["core_extracted"] = 0 if is_schematic(netlist) else 1
+    figures["core_extracted"] = 0 if schematic else 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
