@@ -100,8 +100,9 @@ are in doc/crossings.rst.
 Both configurations ended SIGNOFF PASS. CI took 650 s on 8 cores. A `.ci/run` of commit db60d94, which differs
 from 3c2f11f in the datasheet's table generator, one row's description and documents, held to two cores of this
 machine with `taskset -c 0,1`, took 1304 s and also ended SIGNOFF PASS for both, within the 120-minute limit.
-A `.ci/run` of d76e14f, which shares the model testbench's transient deck between its two runs, took 510 s on 8
-cores, ended SIGNOFF PASS for both and gave every row the same value as the run of 3c2f11f. Most of the simulator time is the four settle runs, of about 5 minutes each with eight runs at once.
+`.ci/run`s of d76e14f (the model testbench's transient deck shared between its two runs) and 09b5dea (the
+budget testbench's netlists made once) took 510 s and 492 s on 8 cores, ended SIGNOFF PASS for both and gave
+every row the same value as the run of 3c2f11f. Most of the simulator time is the four settle runs, of about 5 minutes each with eight runs at once.
 
 ## Use
 
