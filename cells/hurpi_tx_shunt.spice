@@ -40,11 +40,11 @@ xbot18 s2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * stack
 * 1.1 ohm each at tt from 765 ohm um
-* 42.5 um fingers, so the extracted core holds 16 devices per stack device
-xm1 d1 gate1 mid body1 sky130_fd_pr__nfet_01v8 w=680 l=0.15 nf=16
-+ ad=112.2 as=126.2 pd=685.3 ps=770.9
-xm2 mid gate2 s2 body2 sky130_fd_pr__nfet_01v8 w=680 l=0.15 nf=16
-+ ad=112.2 as=126.2 pd=685.3 ps=770.9
+* 6.8 um fingers, each strip's metal-1 strap about 1.2 ohm, 0.05 ohm per device with 50 in parallel
+xm1 d1 gate1 mid body1 sky130_fd_pr__nfet_01v8 w=680 l=0.15 nf=100
++ ad=112.2 as=114.4 pd=713 ps=727.3
+xm2 mid gate2 s2 body2 sky130_fd_pr__nfet_01v8 w=680 l=0.15 nf=100
++ ad=114.4 as=112.2 pd=727.3 ps=713
 
 * feed-forward
 xff1 rf gate1 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2

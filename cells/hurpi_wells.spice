@@ -2,18 +2,18 @@
 * live here and reach the bodies and wells through the core's pins
 
 .subckt hurpi_tx_wells body1 body2 well vss
-* drawn p-well 11.0 x 45.3 um per device, one row of 16 fingers
-xpw1 body1 well hurpi_pw2dn area=499 perim=113
-xpw2 body2 well hurpi_pw2dn area=499 perim=113
-* drawn deep n-well 14.2 x 95.8 um, shared
-xps1 vss well hurpi_ps2dn area=1361 perim=220
+* drawn p-well 51.3 x 9.6 um per device, one row of 100 fingers
+xpw1 body1 well hurpi_pw2dn area=492.8 perim=121.9
+xpw2 body2 well hurpi_pw2dn area=492.8 perim=121.9
+* drawn deep n-well 54.5 x 24.4 um, shared
+xps1 vss well hurpi_ps2dn area=1330.5 perim=157.9
 .ends hurpi_tx_wells
 
 .subckt hurpi_rx_wells body well vss
-* drawn p-well 8.1 x 34.8 um, one row of 10 fingers
-xpw body well hurpi_pw2dn area=283 perim=85.9
-* drawn deep n-well 11.3 x 38.0 um
-xps vss well hurpi_ps2dn area=430.5 perim=98.7
+* drawn p-well 27.3 x 9.2 um, one row of 50 fingers
+xpw body well hurpi_pw2dn area=251.4 perim=73.1
+* drawn deep n-well 30.5 x 12.4 um
+xps vss well hurpi_ps2dn area=378.6 perim=85.9
 .ends hurpi_rx_wells
 
 .subckt hurpi_wells t1a_body1 t1a_body2 t1a_well t1b_body1 t1b_body2 t1b_well t2_body1 t2_body2 t2_well

@@ -1,3 +1,4 @@
+import json
 import math
 import pathlib
 import sys
@@ -14,13 +15,12 @@ DISCHARGE_FINGERS = 6
 DISCHARGE_FINGER_W = 6.0
 
 # shunt devices
-# Magic writes one device per gate stripe, and every extracted device slows the transients, so the shunts
-# have fewer, longer fingers than a layout for speed alone would use. The finger count also sets the p-well
-# perimeter, which the off-capacitance rows of the shunt units depend on.
-TX_FINGERS = 16
-TX_FINGER_W = 42.5
-RX_FINGERS = 10
-RX_FINGER_W = 32.0
+# short fingers keep each strip's metal-1 strap to about 1.2 ohm, under 5% of the channel once the strips
+# of a device are in parallel. the capacitance-only netlist merges the fingers again for the transients
+TX_FINGERS = 100
+TX_FINGER_W = 6.8
+RX_FINGERS = 50
+RX_FINGER_W = 6.4
 
 # bias resistors (w, l in um)
 TX_GATE_RES = (0.69, 37)
@@ -67,13 +67,23 @@ M5 = (72, 20)
 CAPM = (89, 44)
 
 METALS = [LI, M1, M2, M3, M4, M5]
+# the kit's technology lef names, for the current paths
+LEF_NAMES = {MCON: "mcon", VIA1: "via", VIA2: "via2", VIA3: "via3", VIA4: "via4",
+             M1: "met1", M2: "met2", M3: "met3", M4: "met4", M5: "met5"}
 # cut layer, size, space, margin inside both metals
 CUTS = [(MCON, 0.17, 0.19, 0.06), (VIA1, 0.15, 0.17, 0.085), (VIA2, 0.2, 0.2, 0.085),
         (VIA3, 0.2, 0.2, 0.09), (VIA4, 0.8, 0.8, 0.31)]
 LABEL_TYPE = 5
 
-# rails below every unit, offsets from the unit's base
+# rails below every unit, offsets from the unit's base. they carry bias and control only, and the rf
+# return runs over them on the vss bands
 RAILS = {"vss": (1, 3), "vdd": (4, 6), "g": (7, 9), "b": (10, 12)}
+# rf vss band heights, set by the lateral current of an arm's shunts at 20 dbm
+TX_BAND = 18.0
+RX_BAND = 12.0
+# gaps between the near units of an arm, which hold the inner node's capacitor and its return
+TX_NEAR_GAP = 18.0
+RX_NEAR_GAP = 26.0
 
 
 def snap(value):
@@ -99,13 +109,24 @@ def cuts(cell, spec, x0, y0, x1, y1, space=None):
         for j in range(rows):
             x, y = left + i * pitch, bottom + j * pitch
             box(cell, layer, x, y, x + size, y + size)
+    return columns * rows
 
 
 def stack(cell, x0, y0, x1, y1, low, high, space=None):
+    """Metals low to high over one box with full cut arrays: {lef cut name: count}."""
     for level in range(low, high + 1):
         box(cell, METALS[level], x0, y0, x1, y1)
-    for level in range(low, high):
-        cuts(cell, CUTS[level], x0, y0, x1, y1, space)
+    return {LEF_NAMES[CUTS[level][0]]: cuts(cell, CUTS[level], x0, y0, x1, y1, space) for level in range(low, high)}
+
+
+def metal_path(name, layer, width, carries, parallel=1):
+    return {"name": name, "layer": LEF_NAMES[layer], "width_um": round(width, 3), "parallel": parallel,
+            "carries": carries}
+
+
+def cut_paths(name, counts, carries):
+    return [{"name": f"{name} {layer}", "layer": layer, "cuts": count, "carries": carries}
+            for layer, count in counts.items()]
 
 
 def label(cell, text, layer, x, y):
@@ -164,8 +185,8 @@ def nfet(name, fingers, finger_w):
 
     # buses
     bus_left, bus_right = 0.05, x_end - 0.05
-    stack(cell, bus_left, w + 0.4, bus_right, w + 2.4, 1, 3)
-    stack(cell, bus_left, -2.5, bus_right, -1.4, 1, 2)
+    top_cuts = stack(cell, bus_left, w + 0.4, bus_right, w + 2.4, 1, 3)
+    bottom_cuts = stack(cell, bus_left, -2.5, bus_right, -1.4, 1, 2)
 
     # body tap, a row along the top keeps every finger within the latch-up distance
     box(cell, TAP, x_end + 0.5, 0, x_end + 1.0, w + 0.75)
@@ -178,7 +199,9 @@ def nfet(name, fingers, finger_w):
     cuts(cell, (LICON, 0.17, 0.17, 0.0), 0.3, w + 0.515, x_end + 0.3, w + 0.685, space=0.8)
     box(cell, VIA1, x_end + 0.675, w / 2 - 0.075, x_end + 0.825, w / 2 + 0.075)
     box(cell, M2, x_end + 0.59, w / 2 - 0.2, x_end + 2.5, w / 2 + 0.2)
-    return cell, x_end
+    info = {"up": fingers // 2 + fingers % 2, "down": fingers // 2 + 1, "mcon": vias,
+            "top": top_cuts, "bottom": bottom_cuts}
+    return cell, x_end, info
 
 
 # res_high_po, drawn straight along x
@@ -229,14 +252,18 @@ def tie(cell, x0, y, line_x, height):
 def mim(cell, x, y, size):
     box(cell, CAPM, x, y, x + size, y + size)
     box(cell, M4, x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
-    cuts(cell, CUTS[3], x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2, space=0.6 if size > 10 else None)
-    cuts(cell, CUTS[4], x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2, space=2.4 if size > 10 else None)
+    return {"via3": cuts(cell, CUTS[3], x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2, space=0.6 if size > 10 else None),
+            "via4": cuts(cell, CUTS[4], x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2, space=2.4 if size > 10 else None)}
+
+
+def scaled(counts, factor):
+    return {layer: count * factor for layer, count in counts.items()}
 
 
 def mim_array(name, size, columns, rows):
     """Plates share one metal 3 sheet and one metal 5 sheet."""
     unit = gdstk.Cell(f"{name}_unit")
-    mim(unit, 0, 0, size)
+    plate_cuts = mim(unit, 0, 0, size)
     cell = gdstk.Cell(name)
     pitch = size + 1.2
     cell.add(gdstk.Reference(unit, (1.0, 1.0), columns=columns, rows=rows, spacing=(pitch, pitch)))
@@ -244,7 +271,7 @@ def mim_array(name, size, columns, rows):
     height = rows * pitch - 1.2 + 2.0
     box(cell, M3, 0, 0, width, height)
     box(cell, M5, 0, 0, width, height)
-    return cell, unit, width, height
+    return cell, scaled(plate_cuts, columns * rows), width, height
 
 
 def wells(cell, holes, right_tap_x, well_y):
@@ -272,7 +299,7 @@ def wells(cell, holes, right_tap_x, well_y):
 def island_network(cell, y, x, lines):
     """Island bias rows for the resistor group, and the discharge switch hung below the s2 line."""
     rows = [(y["d1"], *ISLAND_DRAIN_RES, "b"), (y["mid"], *ISLAND_MID_RES, "b"), (y["s2"], *ISLAND_SOURCE_RES, "b")]
-    discharge, end = nfet("hurpi_discharge", DISCHARGE_FINGERS, DISCHARGE_FINGER_W)
+    discharge, end, _info = nfet("hurpi_discharge", DISCHARGE_FINGERS, DISCHARGE_FINGER_W)
     dy = y["s2"] + 0.3 - (DISCHARGE_FINGER_W + 2.4)
     cell.add(gdstk.Reference(discharge, (x, dy)))
     tie(cell, x + end + 2.4, dy - 0.865, lines["g"], 0.4)
@@ -281,7 +308,7 @@ def island_network(cell, y, x, lines):
     return rows, dy - 2.5
 
 
-def tx_unit(device, x_end):
+def tx_unit(device, x_end, info):
     cell = gdstk.Cell("hurpi_tx_shunt_unit")
     w = TX_FINGER_W
     axis = -2.5
@@ -300,7 +327,7 @@ def tx_unit(device, x_end):
     (ring_x0, ring_y0, ring_x1, ring_y1), well_strip = wells(cell, holes, x_end + 2.0, y["well"])
 
     # s2 bus up to metal 5
-    stack(cell, 0.05, mirror(w + 2.4), x_end - 0.05, mirror(w + 0.4), 3, 5)
+    s2_cuts = info["top"] | stack(cell, 0.05, mirror(w + 2.4), x_end - 0.05, mirror(w + 0.4), 3, 5)
 
     # feed-forward capacitors, the gate and mid ones centred on the stack's axis
     feed = [("body1", ring_x1 + 3.0, FEED_BODY), ("gate1", ring_x1 + 10.0, FEED_GATE), ("mid", ring_x1 + 20.2, FEED_MID)]
@@ -316,7 +343,7 @@ def tx_unit(device, x_end):
 
     # bias rows, their lines clear of the capacitor arrays
     array_x = -4.0
-    top, _unit, array_w, array_h = mim_array("hurpi_dc_block_rf", DC_BLOCK, DC_BLOCK_COLUMNS, DC_BLOCK_ROWS)
+    top, block_cuts, array_w, array_h = mim_array("hurpi_dc_block_rf", DC_BLOCK, DC_BLOCK_COLUMNS, DC_BLOCK_ROWS)
     res_x = feed_right + 2.1
     longest = max(WELL_RES[1], ISLAND_DRAIN_RES[1], ISLAND_MID_RES[1], TX_GATE_RES[1])
     line_x0 = max(res_x + longest + 4.16, array_x + array_w) + 2.0
@@ -345,35 +372,56 @@ def tx_unit(device, x_end):
     box(cell, M5, array_x, bottom_y + array_h - 0.5, array_x + array_w, mirror(w + 0.4))
 
     # rails
-    base = bottom_y - 14.0
+    base = bottom_y - 2.0 - TX_BAND
     right = lines["b"] + 2.0
     for name, (lo, hi) in RAILS.items():
         box(cell, M2, array_x, base + lo, right, base + hi)
-    box(cell, M3, array_x, base + RAILS["vss"][0], array_x + array_w, bottom_y + 0.5)
-    cuts(cell, CUTS[2], array_x, base + RAILS["vss"][0], array_x + array_w, base + RAILS["vss"][1], space=0.6)
     tops = {"vdd": y["well"], "vss": y["body1"], "g": y["gate1"], "b": y["d1"]}
     for name, lx in lines.items():
         lo, hi = RAILS[name]
         box(cell, M3, lx, base + lo, lx + 1.0, tops[name] + 0.5)
         cuts(cell, CUTS[2], lx, base + lo, lx + 1.0, base + hi)
 
+    # rf return: the bottom plates' metal-3 sheet runs straight down into the vss band, which lies over the
+    # rails with no via to them, so the bias vss stays apart from the rf return
+    box(cell, M3, array_x, base, array_x + array_w, bottom_y + 0.5)
+    box(cell, M4, array_x, base, right, bottom_y + 0.5)
+    box(cell, M5, array_x, base, right, base + TX_BAND)
+    band_cuts = {"via3": cuts(cell, CUTS[3], array_x, base, array_x + array_w, bottom_y - 0.5, space=0.6),
+                 "via4": cuts(cell, CUTS[4], array_x, base, right, base + TX_BAND, space=0.8)}
+
+    unit = {"unit": 1.0}
+    paths = []
+    for name, strips in (("d1 strips", info["up"]), ("mid strips", info["down"]), ("s2 strips", info["up"])):
+        paths.append(metal_path(name, M1, 0.23, unit, strips))
+        paths += cut_paths(name, {"mcon": strips * info["mcon"]}, unit)
+    paths += cut_paths("d1 bus", info["top"], unit)
+    paths.append(metal_path("d1 neck", M3, x_end - 0.1, unit))
+    paths += cut_paths("rf block plates", block_cuts, unit)
+    paths += cut_paths("s2 bus", s2_cuts, unit)
+    paths.append(metal_path("s2 sheet", M5, array_w, unit))
+    paths += cut_paths("vss block plates", block_cuts, unit)
+    paths.append(metal_path("vss block sheet", M3, array_w, unit))
+    paths += cut_paths("vss band", band_cuts, unit)
+
     pins = {"rf": (array_x + array_w / 2, top_y + array_h / 2), "base": base, "left": array_x, "right": right,
-            "top": top_y + array_h, "width": right - array_x}
+            "top": top_y + array_h, "width": right - array_x, "vss": (array_x + array_w / 2, base + TX_BAND / 2),
+            "band": TX_BAND, "array": (array_x, array_x + array_w), "paths": paths}
     for net in ("body1", "body2", "well"):
         pins[net] = (res_x - 1.2, y[net])
     return cell, pins
 
 
-def rx_unit(device, x_end):
+def rx_unit(device, x_end, info):
     cell = gdstk.Cell("hurpi_rx_shunt_unit")
     w = RX_FINGER_W
     cell.add(gdstk.Reference(device, (0, 0)))
-    y = {"well": w / 2 + 2.2, "body": w / 2, "gate": -0.865, "source": -1.95}
+    y = {"well": w / 2 + 2.2, "body": w / 2, "gate": -0.865}
     (ring_x0, ring_y0, ring_x1, ring_y1), well_strip = wells(cell, [(-1.0, -1.5, x_end + 2.0, w + 1.3)],
                                                              x_end + 2.0, y["well"])
 
     # drain bus up to the rf pad
-    stack(cell, 0.05, w + 0.4, x_end - 0.05, w + 2.4, 3, 5)
+    drain_cuts = info["top"] | stack(cell, 0.05, w + 0.4, x_end - 0.05, w + 2.4, 3, 5)
     pad_top = w + 18.0
     box(cell, M5, 0.05, w + 0.4, x_end - 0.05, pad_top)
 
@@ -385,7 +433,6 @@ def rx_unit(device, x_end):
     starts = {"well": well_strip, "body": x_end + 2.4, "gate": x_end + 2.4}
     for net, start in starts.items():
         box(cell, M2, start, y[net] - 0.2, heads[y[net]][1], y[net] + 0.2)
-    tie(cell, x_end - 0.2, y["source"], lines["vss"], 0.6)
 
     base = ring_y0 - 14.0
     left = -4.0
@@ -398,8 +445,32 @@ def rx_unit(device, x_end):
         lo, hi = RAILS[name]
         box(cell, M3, lx, base + lo, lx + 1.0, tops[name] + 0.5)
         cuts(cell, CUTS[2], lx, base + lo, lx + 1.0, base + hi)
+
+    # source bus stacked to metal 5 and a plate of metal 4 and 5 straight down into the vss band over the
+    # rails, so the return adds about 0.01 ohm to the channel's 2.4
+    # the device's own bus holds the upper via-1 rows
+    box(cell, M1, 0.05, -4.5, x_end - 0.05, -1.4)
+    source_cuts = {"via": info["bottom"]["via"] + cuts(cell, CUTS[1], 0.05, -4.5, x_end - 0.05, -2.6)}
+    source_cuts |= stack(cell, 0.05, -4.5, x_end - 0.05, -1.4, 2, 5)
+    for layer in (M4, M5):
+        box(cell, layer, 0.05, base, x_end - 0.05, -1.4)
+        box(cell, layer, left, base, right, base + RX_BAND)
+    band_cuts = {"via4": cuts(cell, CUTS[4], left, base, right, base + RX_BAND, space=0.8)}
+
+    unit = {"unit": 1.0}
+    paths = []
+    for name, strips in (("drain strips", info["up"]), ("source strips", info["down"])):
+        paths.append(metal_path(name, M1, 0.23, unit, strips))
+        paths += cut_paths(name, {"mcon": strips * info["mcon"]}, unit)
+    paths += cut_paths("drain bus", drain_cuts, unit)
+    paths.append(metal_path("drain pad", M5, x_end - 0.1, unit))
+    paths += cut_paths("source bus", source_cuts, unit)
+    paths.append(metal_path("source plate", M5, x_end - 0.1, unit))
+    paths += cut_paths("vss band", band_cuts, unit)
+
     pins = {"rf": (x_end / 2, w + 12.0), "base": base, "left": left, "right": right, "top": pad_top,
-            "pad": (0.05, w + 0.4, x_end - 0.05, pad_top), "width": right - left}
+            "pad": (0.05, w + 0.4, x_end - 0.05, pad_top), "width": right - left,
+            "vss": (x_end / 2, base + RX_BAND / 2), "band": RX_BAND, "paths": paths}
     for net in ("body", "well"):
         pins[net] = (res_x - 1.2, y[net])
     return cell, pins
@@ -437,31 +508,54 @@ def place(top, cell, pins, cursor, mirrored):
 
 
 def core():
-    tx_device, tx_end = nfet("hurpi_tx_nfet", TX_FINGERS, TX_FINGER_W)
-    rx_device, rx_end = nfet("hurpi_rx_nfet", RX_FINGERS, RX_FINGER_W)
-    tx, tx_pins = tx_unit(tx_device, tx_end)
-    rx, rx_pins = rx_unit(rx_device, rx_end)
+    tx_device, tx_end, tx_info = nfet("hurpi_tx_nfet", TX_FINGERS, TX_FINGER_W)
+    rx_device, rx_end, rx_info = nfet("hurpi_rx_nfet", RX_FINGERS, RX_FINGER_W)
+    tx, tx_pins = tx_unit(tx_device, tx_end, tx_info)
+    rx, rx_pins = rx_unit(rx_device, rx_end, rx_info)
     top = gdstk.Cell("hurpi_core")
     gap = 6.0
+    paths = []
+    vss_pins = []
 
-    # transmit arm, the near pair mirrored so that their arrays meet
+    def instance_paths(name, pins, nets):
+        for one in pins["paths"]:
+            first = one["name"].split()[0]
+            paths.append({**one, "name": f"{name} {one['name']}", "net": nets.get(first, f"xs_{name}_{first}"),
+                          "carries": {name: weight for weight in one["carries"].values()}})
+
+    def core_path(entry, net):
+        paths.append({**entry, "net": net})
+
+    # transmit arm, the near pair mirrored so that their arrays meet across the inner node's capacitor
     tx_at = {}
     tx_left = cursor = 8.0
-    for name, mirrored in (("t2", False), ("t1b", True), ("t1a", False)):
+    gaps = {}
+    for name, mirrored, after in (("t2", False, gap), ("t1b", True, TX_NEAR_GAP), ("t1a", False, gap)):
         tx_at[name], cursor = place(top, tx, tx_pins, cursor, mirrored)
-        cursor += gap
+        gaps[name] = (cursor, cursor + after)
+        cursor += after
     tx_right = cursor - gap
-    array_left, array_right = tx_pins["left"], tx_pins["left"] + DC_BLOCK_COLUMNS * (DC_BLOCK + 1.2) + 0.8
+    array_left, array_right = tx_pins["array"]
+    for name in tx_at:
+        instance_paths(name, tx_pins, {"rf": "txp" if name == "t2" else "txm", "vss": "vss"})
 
     # antenna
     ant_x = tx_right + 12.0
     plates = []
+    ant_cuts = {}
     for k in range(2):
         cy = 24.0 + k * (ANT_CAP + 4.0)
-        mim(top, ant_x + 4.0, cy, ANT_CAP)
+        for layer, count in mim(top, ant_x + 4.0, cy, ANT_CAP).items():
+            ant_cuts[layer] = ant_cuts.get(layer, 0) + count
         plates.append(cy)
-    box(top, M3, ant_x + 3.0, RAILS["vss"][0], ant_x + ANT_CAP + 5.0, plates[-1] + ANT_CAP + 1.0)
+    box(top, M3, ant_x + 3.0, 0.0, ant_x + ANT_CAP + 5.0, plates[-1] + ANT_CAP + 1.0)
     cuts(top, CUTS[2], ant_x + 3.0, RAILS["vss"][0], ant_x + ANT_CAP + 5.0, RAILS["vss"][1])
+    # the antenna's return band is the one rf vss piece tied to the bias rail and the substrate ring
+    box(top, M4, ant_x + 3.0, 0.0, ant_x + ANT_CAP + 5.0, TX_BAND)
+    box(top, M5, ant_x + 3.0, 0.0, ant_x + ANT_CAP + 5.0, TX_BAND)
+    ant_band = {"via3": cuts(top, CUTS[3], ant_x + 3.0, 0.0, ant_x + ANT_CAP + 5.0, TX_BAND, space=0.6),
+                "via4": cuts(top, CUTS[4], ant_x + 3.0, 0.0, ant_x + ANT_CAP + 5.0, TX_BAND, space=0.8)}
+    vss_pins.append((ant_x + ANT_CAP / 2 + 4.0, TX_BAND / 2))
     line_y = plates[-1] + ANT_CAP + 6.0
     line_w, line_l = LINE_RES
     box(top, RPM, ant_x - 0.2, line_y - 0.635, ant_x + line_l + 4.36, line_y + 0.635)
@@ -474,49 +568,88 @@ def core():
     cuts(top, CUTS[2], right[0], RAILS["vss"][0], right[1], RAILS["vss"][1])
     ant_right = ant_x + line_l + 4.16 + 2.0
     label(top, "ant", M5, ant_x + 15.0, plates[0] + 10.0)
+    c_ant = {"c_ant": 1.0}
+    core_path(metal_path("c_ant plate", M5, ANT_CAP + 2.0, c_ant), "ant")
+    for entry in cut_paths("c_ant plates", ant_cuts, c_ant) + cut_paths("c_ant band", ant_band, c_ant):
+        core_path(entry, "vss")
+    core_path(metal_path("c_ant sheet", M3, ANT_CAP + 2.0, c_ant), "vss")
+    core_path(metal_path("c_ant band", M5, TX_BAND, {"c_ant": 0.5}), "vss")
 
-    # receive arm, the near pair mirrored so that their pads meet
+    # receive arm, the near pair mirrored so that their pads meet across the inner node's capacitor
     rx_at = {}
     rx_left = cursor = ant_right + 12.0
-    for name, mirrored in (("r1a", True), ("r1b", False), ("r2", False)):
+    for name, mirrored, after in (("r1a", True, RX_NEAR_GAP), ("r1b", False, gap), ("r2", False, gap)):
         rx_at[name], cursor = place(top, rx, rx_pins, cursor, mirrored)
-        cursor += gap
+        gaps[name] = (cursor, cursor + after)
+        cursor += after
     rx_right = cursor - gap
+    for name in rx_at:
+        instance_paths(name, rx_pins, {"drain": "rxp" if name == "r2" else "rxm", "source": "vss", "vss": "vss"})
 
-    # inner and port nodes of the transmit arm
+    # inner node of the transmit arm: the arrays' plates joined over the gap, the capacitor under the join,
+    # and its bottom plate's return down the gap into the near pair's band
     tx_top = tx_pins["top"] - tx_pins["base"]
-    cap_y = tx_top + 6.0
-    ring_top = cap_y + max(TXM_CAP, TXP_CAP) + 6.0
+    gap_x0, gap_x1 = gaps["t1b"]
     join = (tx_at["t1b"](array_left) - 2.0, tx_at["t1a"](array_left) + 2.0)
     box(top, M5, join[0], tx_top - 40.0, join[1], tx_top)
-    cx = (join[0] + join[1]) / 2 - TXM_CAP / 2
-    mim(top, cx, cap_y, TXM_CAP)
-    box(top, M5, cx - 1.0, tx_top - 1.0, cx + TXM_CAP + 1.0, cap_y + TXM_CAP + 1.0)
-    box(top, M3, cx - 1.0, cap_y - 1.0, cx + TXM_CAP + 1.0, ring_top + 1.5)
-    label(top, "txm", M5, cx + TXM_CAP / 2, tx_top - 20.0)
+    cx = (gap_x0 + gap_x1) / 2 - TXM_CAP / 2
+    cap_y = tx_top - 20.0 - TXM_CAP / 2
+    txm_cuts = mim(top, cx, cap_y, TXM_CAP)
+    box(top, M3, cx - 1.0, 0.0, cx + TXM_CAP + 1.0, cap_y + TXM_CAP + 1.0)
+    box(top, M4, cx - 1.0, 0.0, cx + TXM_CAP + 1.0, cap_y - 1.5)
+    strip_cuts = {"via3": cuts(top, CUTS[3], cx - 1.0, 0.0, cx + TXM_CAP + 1.0, cap_y - 1.5, space=0.6)}
+    for layer in (M4, M5):
+        box(top, layer, gap_x0, 0.0, gap_x1, TX_BAND)
+    cuts(top, CUTS[4], gap_x0, 0.0, gap_x1, TX_BAND, space=0.8)
+    vss_pins.append(((gap_x0 + gap_x1) / 2, TX_BAND / 2))
+    vss_pins.append((tx_at["t2"](tx_pins["vss"][0]), TX_BAND / 2))
+    label(top, "txm", M5, (gap_x0 + gap_x1) / 2, tx_top - 20.0)
     px = (tx_at["t2"](array_left) + tx_at["t2"](array_right)) / 2 - TXP_CAP / 2
     if TXP_CAP:
-        mim(top, px, cap_y, TXP_CAP)
-        box(top, M5, px - 1.0, tx_top - 1.0, px + TXP_CAP + 1.0, cap_y + TXP_CAP + 1.0)
-        box(top, M3, px - 1.0, cap_y - 1.0, px + TXP_CAP + 1.0, ring_top + 1.5)
+        mim(top, px, tx_top + 6.0, TXP_CAP)
+        box(top, M5, px - 1.0, tx_top - 1.0, px + TXP_CAP + 1.0, tx_top + 7.0 + TXP_CAP)
+        box(top, M3, px - 1.0, tx_top + 5.0, px + TXP_CAP + 1.0, tx_top + 7.0 + TXP_CAP)
     label(top, "txp", M5, px + TXP_CAP / 2, tx_top - 20.0)
+    c_txm = {"c_txm": 1.0}
+    core_path(metal_path("txm join", M5, 40.0, {"t1a": 1.0, "c_txm": 1.0}), "txm")
+    for entry in cut_paths("c_txm plate", txm_cuts, c_txm) + cut_paths("c_txm strip", strip_cuts, c_txm):
+        core_path(entry, "vss")
+    core_path(metal_path("c_txm strip", M3, TXM_CAP + 2.0, c_txm), "vss")
+    for name in ("t1a", "t1b"):
+        core_path(metal_path(f"{name} band to pin", M5, TX_BAND, {name: 1.0}), "vss")
+    core_path(metal_path("t2 band to pin", M5, TX_BAND, {"t2": 0.5}), "vss")
 
-    # inner and port nodes of the receive arm, the inner capacitor grounded between the pads
+    # inner node of the receive arm: the pads joined over the gap, the capacitor under them, and its
+    # bottom plate straight down into the near pair's band
     x0, y0, x1, y1 = rx_pins["pad"]
     pad_lo, pad_hi = y0 - rx_pins["base"], y1 - rx_pins["base"]
-    between = (rx_at["r1a"](x0), rx_at["r1b"](x0))
-    box(top, M5, rx_at["r1a"](x1), pad_hi - 4.0, rx_at["r1b"](x1), pad_hi)
-    rx_cap_x = (between[0] + between[1]) / 2 - RXM_CAP / 2
-    rx_cap_y = pad_hi + 6.0
-    mim(top, rx_cap_x, rx_cap_y, RXM_CAP)
-    box(top, M5, rx_cap_x - 1.0, pad_hi - 1.0, rx_cap_x + RXM_CAP + 1.0, rx_cap_y + RXM_CAP + 1.0)
-    box(top, M3, rx_cap_x - 1.0, rx_cap_y - 1.0, rx_cap_x + RXM_CAP + 1.0, rx_cap_y + RXM_CAP + 1.0)
-    box(top, M3, between[0] + 1.0, RAILS["vss"][0], between[1] - 1.0, rx_cap_y)
-    cuts(top, CUTS[2], between[0] + 1.0, RAILS["vss"][0], between[1] - 1.0, RAILS["vss"][1])
-    label(top, "rxm", M5, rx_cap_x + RXM_CAP / 2, pad_hi - 2.0)
+    gap_x0, gap_x1 = gaps["r1a"]
+    box(top, M5, rx_at["r1a"](x0), pad_lo, rx_at["r1b"](x0), pad_hi)
+    rx_cap_x = (gap_x0 + gap_x1) / 2 - RXM_CAP / 2
+    rx_cap_y = RX_BAND + 2.5
+    rxm_cuts = mim(top, rx_cap_x, rx_cap_y, RXM_CAP)
+    box(top, M5, rx_cap_x - 1.0, rx_cap_y, rx_cap_x + RXM_CAP + 1.0, pad_hi)
+    box(top, M3, rx_cap_x - 1.0, 0.0, rx_cap_x + RXM_CAP + 1.0, rx_cap_y + RXM_CAP + 1.0)
+    box(top, M4, rx_cap_x - 1.0, 0.0, rx_cap_x + RXM_CAP + 1.0, rx_cap_y - 1.5)
+    rxm_strip = {"via3": cuts(top, CUTS[3], rx_cap_x - 1.0, 0.0, rx_cap_x + RXM_CAP + 1.0, rx_cap_y - 1.5, space=0.6)}
+    for layer in (M4, M5):
+        box(top, layer, gap_x0, 0.0, gap_x1, RX_BAND)
+    cuts(top, CUTS[4], gap_x0, 0.0, gap_x1, RX_BAND, space=0.8)
+    vss_pins.append(((gap_x0 + gap_x1) / 2, RX_BAND / 2))
+    vss_pins.append((rx_at["r2"](rx_pins["vss"][0]), RX_BAND / 2))
+    label(top, "rxm", M5, (gap_x0 + gap_x1) / 2, (pad_lo + pad_hi) / 2)
     label(top, "rxp", M5, rx_at["r2"]((x0 + x1) / 2), (pad_lo + pad_hi) / 2)
+    c_rxm = {"c_rxm": 1.0}
+    for name in ("r1a", "r1b"):
+        core_path(metal_path(f"{name} pad to pin", M5, pad_hi - pad_lo, {name: 1.0}), "rxm")
+        core_path(metal_path(f"{name} band to pin", M5, RX_BAND, {name: 1.0}), "vss")
+    core_path(metal_path("r2 band to pin", M5, RX_BAND, {"r2": 0.5}), "vss")
+    for entry in cut_paths("c_rxm plate", rxm_cuts, c_rxm) + cut_paths("c_rxm strip", rxm_strip, c_rxm):
+        core_path(entry, "vss")
+    core_path(metal_path("c_rxm strip", M3, RXM_CAP + 2.0, c_rxm), "vss")
 
-    # rails and ring
+    # rails and ring, the bias vss
+    ring_top = tx_top + 6.0
     ring = (0.0, -8.0, rx_right + 8.0, ring_top + 3.0)
     box(top, M2, ring[0], RAILS["vss"][0], ring[2], RAILS["vss"][1])
     box(top, M2, ring[0] + 5.0, RAILS["vdd"][0], ring[2] - 5.0, RAILS["vdd"][1])
@@ -525,8 +658,10 @@ def core():
     box(top, M2, rx_left, RAILS["g"][0], rx_right, RAILS["g"][1])
     vss_ring(top, *ring)
 
-    # control and well pins
-    label(top, "vss", M2, ring[0] + 2.0, 2.0)
+    # pins. vss is drawn in five pieces, each beside the shunts that return through it, and the level
+    # above joins them
+    for x, y in vss_pins:
+        label(top, "vss", M5, x, y)
     label(top, "vdd", M2, ring[0] + 8.0, 5.0)
     label(top, "gtx", M2, tx_left + 2.0, 8.0)
     label(top, "btx", M2, tx_left + 2.0, 11.0)
@@ -539,16 +674,18 @@ def core():
         for net in ("body", "well"):
             x, y = rx_pins[net]
             label(top, f"{name}_{net}", M2, at(x), y - rx_pins["base"])
-    return top
+    return top, paths
 
 
 def main():
     out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/hurpi_core.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("hurpi", unit=1e-6, precision=1e-9)
-    top = core()
+    top, paths = core()
     library.add(top, *top.dependencies(True))
     library.write_gds(out)
+    table = {"generator": "tools/layout_core.py", "paths": paths}
+    out.with_name(f"{out.stem}_paths.json").write_text(json.dumps(table, indent=1) + "\n")
 
 
 if __name__ == "__main__":
