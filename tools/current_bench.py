@@ -34,7 +34,7 @@ ELEMENTS = list(current.UNITS) + list(current.NODE_CAPACITORS) + list(INDUCTORS)
 LEVEL_NODES = ("gtx", "btx", "grx")
 ISLAND = "xs_t1a_d1"
 # current into a node from its two inductors against the probed elements there. the rest is the rf net's own
-# wiring capacitance to vss, which no element holds: with it probed as well, both shares read 0.9997 to 1.0000
+# wiring capacitance to vss, which no element holds. probed as well in one run at tt, both shares read 0.9997 to 1.0000
 NODES_CHECKED = {"txm": (("lt1", 1), ("lt2", -1), ("t1a", "t1b", "c_txm")),
                  "rxm": (("lr1", 1), ("lr2", -1), ("r1a", "r1b", "c_rxm"))}
 
