@@ -2,11 +2,11 @@
 * live here and reach the bodies and wells through the core's pins
 
 .subckt hurpi_tx_wells body1 body2 well vss
-* drawn p-well 51.3 x 9.6 um per device, one row of 100 fingers
-xpw1 body1 well hurpi_pw2dn area=492.8 perim=121.9
-xpw2 body2 well hurpi_pw2dn area=492.8 perim=121.9
-* drawn deep n-well 54.5 x 24.4 um, shared
-xps1 vss well hurpi_ps2dn area=1330.5 perim=157.9
+* drawn p-well 53.3 x 11.6 um per device, one row of 100 fingers
+xpw1 body1 well hurpi_pw2dn area=618.6 perim=129.9
+xpw2 body2 well hurpi_pw2dn area=618.6 perim=129.9
+* drawn deep n-well 56.5 x 28.4 um, shared
+xps1 vss well hurpi_ps2dn area=1605.5 perim=169.9
 .ends hurpi_tx_wells
 
 .subckt hurpi_rx_wells body well vss

@@ -322,9 +322,10 @@ def tx_unit(device, x_end, info):
     y = {"d1": w + 1.4, "well": w / 2 + 2.2, "body1": w / 2, "gate1": -0.865, "mid": axis,
          "gate2": mirror(-0.865), "body2": mirror(w / 2), "s2": mirror(w + 1.4)}
 
-    # wells
-    holes = [(-1.0, -1.5, x_end + 2.0, w + 1.3), (-1.0, mirror(w + 1.3), x_end + 2.0, mirror(-1.5))]
-    (ring_x0, ring_y0, ring_x1, ring_y1), well_strip = wells(cell, holes, x_end + 2.0, y["well"])
+    # wells. the p-wells reach 1 um past the rx unit's on three sides, which holds the unit's off capacitance
+    # at ff_hot over the 130 ff that the port node's tuning assumes with short fingers
+    holes = [(-2.0, -1.5, x_end + 3.0, w + 3.3), (-2.0, mirror(w + 3.3), x_end + 3.0, mirror(-1.5))]
+    (ring_x0, ring_y0, ring_x1, ring_y1), well_strip = wells(cell, holes, x_end + 3.0, y["well"])
 
     # s2 bus up to metal 5
     s2_cuts = info["top"] | stack(cell, 0.05, mirror(w + 2.4), x_end - 0.05, mirror(w + 0.4), 3, 5)
@@ -684,8 +685,7 @@ def main():
     top, paths = core()
     library.add(top, *top.dependencies(True))
     library.write_gds(out)
-    table = {"generator": "tools/layout_core.py", "paths": paths}
-    out.with_name(f"{out.stem}_paths.json").write_text(json.dumps(table, indent=1) + "\n")
+    out.with_name(f"{out.stem}_paths.json").write_text(json.dumps({"paths": paths}, indent=1) + "\n")
 
 
 if __name__ == "__main__":

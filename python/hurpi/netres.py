@@ -4,6 +4,7 @@ import re
 import numpy as np
 
 OPEN_OHMS = 1e9
+SHORT_OHMS = 1e-6
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?(?:ohms?)?", re.I)
@@ -29,6 +30,7 @@ class Terminal:
     model: str
     node: str
     others: dict
+    sizes: dict = dataclasses.field(default_factory=dict)
 
     def describe(self):
         around = ", ".join(f"{name} on {net_of(node)}" for name, node in self.others.items())
@@ -79,8 +81,13 @@ def device(name, words):
             if len(nodes) != len(names):
                 raise NetresError(f"{name}: {len(nodes)} nodes for {model}, which has {len(names)}")
             terminals = dict(zip(names, nodes))
+            sizes = {}
+            for word in words[model_at + 1:]:
+                key, _, value = word.partition("=")
+                if key.lower() in ("w", "l"):
+                    sizes[key.lower()] = number(value)
             return [Terminal(name, terminal, model, terminals[terminal],
-                             {other: node for other, node in terminals.items() if other != terminal})
+                             {other: node for other, node in terminals.items() if other != terminal}, sizes)
                     for terminal in current]
     raise NetresError(f"{name}: unknown device {model}")
 
@@ -114,7 +121,17 @@ def read_netlist(text, cell=None):
     raise NetresError(f"no .ends after .subckt {name}")
 
 
-def resistances(netlist, pin, open_ohms=OPEN_OHMS):
+def without_finger_lumps(netlist):
+    """The netlist with the resistor that joins each transistor terminal point to its net set to a short.
+
+    Magic lumps a finger's contacts and diffusion into that one resistor, so what remains is the metal.
+    """
+    points = {terminal.node for terminal in netlist.terminals if "fet_" in terminal.model.lower()}
+    shorted = [(a, b, SHORT_OHMS if points & {a, b} and ohms <= OPEN_OHMS else ohms) for a, b, ohms in netlist.resistors]
+    return Netlist(netlist.ports, shorted, netlist.terminals)
+
+
+def resistances(netlist, pin, open_ohms=OPEN_OHMS, keep=None):
     """(ohm, terminal) for every current terminal on a piece of the pin's net, ohm the DC resistance from the pin.
 
     Every node named as the pin is one node, so the labelled pieces of a pin that the level above
@@ -123,7 +140,7 @@ def resistances(netlist, pin, open_ohms=OPEN_OHMS):
     pin = pin.lower()
     if pin not in netlist.ports:
         raise NetresError(f"{pin} is not a pin of the subcircuit")
-    ours = [terminal for terminal in netlist.terminals if net_of(terminal.node) == pin]
+    ours = [terminal for terminal in netlist.terminals if net_of(terminal.node) == pin and (keep is None or keep(terminal))]
     if not ours:
         raise NetresError(f"no device terminal on the net of {pin}")
     touched = [item for item in netlist.resistors if pin in (net_of(item[0]), net_of(item[1]))]
@@ -169,6 +186,6 @@ def resistances(netlist, pin, open_ohms=OPEN_OHMS):
     return [(found[terminal.node], terminal) for terminal in ours]
 
 
-def largest(netlist, pin, open_ohms=OPEN_OHMS):
+def largest(netlist, pin, open_ohms=OPEN_OHMS, keep=None):
     """The largest DC resistance from the pin to a current terminal of its net, and that terminal."""
-    return max(resistances(netlist, pin, open_ohms), key=lambda item: (item[0], item[1].instance, item[1].terminal))
+    return max(resistances(netlist, pin, open_ohms, keep), key=lambda item: (item[0], item[1].instance, item[1].terminal))
