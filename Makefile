@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models osdi gds core logic flow permit venv clean
+.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models osdi gds core units logic flow permit venv clean
 
 all: table
 
@@ -31,7 +31,7 @@ benches: generated models osdi core
 table: benches
 	$(PYTHON) tools/results_table.py $(BENCHES) > doc/results_tt.md
 
-test: generated models osdi core pytest signoff
+test: generated models osdi core units pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -52,9 +52,20 @@ generated: venv
 gds: venv
 	$(PYTHON) tools/layout_core.py
 
+# capacitance only for the whole switch's transients, resistance and capacitance for the core's own rows
 core: gds models
-	signoff extract signoff/hurpi_core.toml hurpi_core -D core_netlist= --to build/magic
-	$(PYTHON) tools/core_netlist.py
+	signoff extract signoff/hurpi.toml hurpi_core -D core_netlist= --to build/magic/c
+	signoff extract signoff/hurpi_core.toml hurpi_core -D core_netlist= --to build/magic/rc
+	$(PYTHON) tools/core_netlist.py build/magic/c/hurpi_core.spice build/extracted/hurpi_core_wells.spice --merge
+	$(PYTHON) tools/core_netlist.py build/magic/rc/hurpi_core.spice build/extracted/hurpi_core_rc.spice
+
+# each shunt unit drawn alone, and the schematic units under other names for the unit_ron testbench
+units: venv
+	$(PYTHON) tools/layout_units.py
+	mkdir -p build/units
+	{ echo '* written by make units from cells/hurpi_tx_shunt.spice and cells/hurpi_rx_shunt.spice, renamed'; \
+	  sed -E 's/^(\.(subckt|ends) hurpi_[rt]x_shunt)\b/\1_schematic/' cells/hurpi_tx_shunt.spice cells/hurpi_rx_shunt.spice; \
+	} > build/units/shunt_schematics.spice
 
 tables: models osdi
 	$(PYTHON) tools/sweep_shunts.py

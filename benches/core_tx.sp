@@ -1,4 +1,4 @@
-hurpi core_tx: drawn core in transmit mode, insertion loss at 2.45 ghz
+hurpi core_tx: drawn core in transmit mode, s-parameters with ideal ports and mode levels
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_inductor.spice
 
@@ -26,10 +26,7 @@ vgrx grx 0 {vdd}
 
 .control
 set num_threads=1
-sp lin 1 2.45e9 2.45e9
-let core_tx_il_db = -db(s_2_1)
-let core_tx_iso_db = -db(s_3_2)
-echo "core_tx_il_db = $&core_tx_il_db"
-echo "core_tx_iso_db = $&core_tx_iso_db"
+sp lin 31 2.3e9 2.6e9
+.include $ROOT/benches/write_s3p.inc
 .endc
 .end

@@ -110,10 +110,11 @@ On a machine with the tools below, from the project's root:
 
 | Command | Does |
 |---|---|
-| `make test` | what CI runs: the layout, its extraction, the Verilog-A model, the measurement tests, and `signoff run` of signoff/hurpi.toml and signoff/hurpi_core.toml |
+| `make test` | what CI runs: the layout, its extractions, the unit layouts, the Verilog-A model, the measurement tests, and `signoff run` of signoff/hurpi.toml and signoff/hurpi_core.toml |
 | `make` | runs the main testbenches at the typical corner and writes doc/results_tt.md |
 | `make gds` | draws build/gds/hurpi_core.gds with tools/layout_core.py |
-| `make core` | extracts the drawn core with Magic and writes build/extracted/hurpi_core_wells.spice |
+| `make core` | extracts the drawn core with Magic and writes build/extracted/hurpi_core_wells.spice (capacitance only, fingers merged) and build/extracted/hurpi_core_rc.spice (resistance and capacitance) |
+| `make units` | draws each shunt unit alone into build/gds/hurpi_tx_shunt.gds and build/gds/hurpi_rx_shunt.gds with tools/layout_units.py, and renames the schematic units for the unit_ron testbench |
 | `make tables` | sweeps the shunt units per corner into doc/shunt_tables.rst (not in CI) |
 | `make crossings` | runs each block's shortest testbench at the crossings of the ranges into doc/crossings.rst (not in CI) |
 | `make picture` | draws doc/hurpi_core_layout.png with KLayout |
@@ -171,6 +172,17 @@ RXP), and the driver is simulated from its schematic. The three TX units and the
 instances, and the two devices of each TX stack are mirror images. Magic extracts no p-well to deep n-well
 junction, so the simulated core is the extraction without its well capacitors plus hurpi_wells, which holds
 both well junctions of every unit on the kit's cards with rs = 0 (doc/notes/junction-series-resistance.md).
+
+The core is extracted twice. The whole switch's testbenches simulate the capacitance-only extraction, because
+a transient on the resistance extraction runs about ten times slower. In that netlist the fingers that share
+every terminal net, length and model are merged into one instance of nf fingers. A merged instance carries the
+kit's body resistors (rbodymod = 1, 50 ohm each) once instead of once a finger, as the schematic unit does.
+On the layout of commit f8229da at tt, merging raised the TX loss of sp_tx from 1.545 to 1.591 dB and the RX
+loss of sp_rx from 1.361 to 1.412 dB, and moved isolation by 0.05 dB. With rbodymod = 0 in both, the two
+netlists gave the same figures. The layout configuration judges the core's small-signal rows on the
+resistance-and-capacitance extraction, less the same well capacitors, and draws each shunt unit alone
+(tools/layout_units.py) with one substrate tap on VSS for DRC, LVS and its on resistance at 2.45 GHz. A unit's
+VSS label sits where its own return meets its VSS rail, so its on resistance holds none of the rail.
 
 ![hurpi_core](doc/hurpi_core_layout.png)
 
