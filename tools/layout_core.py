@@ -508,11 +508,15 @@ def place(top, cell, pins, cursor, mirrored):
     return (lambda x: origin + x), cursor + pins["width"]
 
 
-def core():
+def units():
+    """The tx and rx shunt units, each (cell, pins), as the core places them."""
     tx_device, tx_end, tx_info = nfet("hurpi_tx_nfet", TX_FINGERS, TX_FINGER_W)
     rx_device, rx_end, rx_info = nfet("hurpi_rx_nfet", RX_FINGERS, RX_FINGER_W)
-    tx, tx_pins = tx_unit(tx_device, tx_end, tx_info)
-    rx, rx_pins = rx_unit(rx_device, rx_end, rx_info)
+    return tx_unit(tx_device, tx_end, tx_info), rx_unit(rx_device, rx_end, rx_info)
+
+
+def core():
+    (tx, tx_pins), (rx, rx_pins) = units()
     top = gdstk.Cell("hurpi_core")
     gap = 6.0
     paths = []
