@@ -3,7 +3,8 @@ Design review
 
 The plan was broken by working concrete cases through it, and each case that held is listed here with its
 fix and the run that covers it. Cases DR-1 to DR-11 come from the first review of the plan, DR-12 from a
-second one, DR-13 to DR-20 from the review of the first circuit. A run named in the last column is a row of
+second one, DR-13 to DR-20 from the review of the first circuit, DR-21 to DR-34 from the review of the model,
+logic view and budget, and DR-35 to DR-40 from the review of the drawn core. A run named in the last column is a row of
 signoff/hurpi.toml unless it is called a block run, and every such row that is built was met at its corners in the CI run of
 commit 3c2f11f on 2026-12-24, on the extracted core (README, Results). What stays open is on
 signoff/pending.
@@ -301,3 +302,56 @@ parameters). No requirement was eased.
      - Not changed. The block runs characterise the core's admittance at each node, for which the node
        voltage must be set, and the switch testbenches that the rows compare keep their 50 ohm ports.
      - model
+   * - DR-35
+     - high
+     - Extracted with resistance as well as capacitance, the drawn core read 2.98 dB TX loss, 20.9 dB
+       isolation and 2.91 dB RX loss at tt. Each RX unit returned its sources through a 0.6 um by 115 um
+       metal-2 tie (about 27 ohm), and the core reached its one vss label at the left end through a 2 um
+       rail.
+     - Every shunt returns on the top metals into a vss band under it: RX source buses stacked to metal 5
+       and dropped as a device-wide plate, the TX DC-block bottom plates straight into a metal 3 to 5 band.
+       VSS is drawn in five labelled pieces beside the shunts that return through them, joined by the level
+       above, with one substrate tie. The core's rows are judged on the resistance extraction
+       (doc/notes/core-rf-return.md).
+     - signoff/hurpi_core.toml: core_tx_insertion_loss, core_tx_rx_isolation, core_rx_insertion_loss,
+       core_return_loss_tx_mode, core_return_loss_rx_mode and the switch_* rows (metal); fault
+       rx_source_tie
+   * - DR-36
+     - high
+     - Single 0.23 um metal-1 straps along 32 um (RX) and 42.5 um (TX) fingers added 2.2 ohm to an RX unit
+       and 1.8 ohm to each TX device. The long fingers were there to keep the extracted device count down.
+     - 100 fingers of 6.8 um a TX device and 50 of 6.4 um an RX unit, about 0.05 and 0.09 ohm of strap a
+       side. The capacitance-only netlist merges each device's fingers for the transients. The TX p-wells grow
+       by 1 um so the unit's off capacitance keeps its window (doc/notes/finger-straps.md). What remains is
+       the fingers' contact resistance (doc/notes/finger-contact-lumps.md).
+     - signoff/hurpi_core.toml: unit_ron (stretch rows tx_unit_on_resistance, rx_unit_on_resistance beside
+       the schematic units), metal (tx_metal_line), resistance (the *_metal_resistance stretch rows)
+   * - DR-37
+     - high
+     - At 14 dBm the RX source tie ran at 2.7 times the kit's metal-2 current limit, the strap ends at 1.4
+       times and the two tie via2 at ten times their figure.
+     - Every RF path is drawn for 20 dBm. tools/layout_core.py writes a table of each path's layer, width or
+       cut count and the shunts or capacitors whose current it carries, and the current testbench holds the
+       simulated currents against the kit's limits from its technology LEF.
+     - current (rf_current_density at 17 dBm at every corner, 20 dBm printed); doc/current_tables.rst
+   * - DR-38
+     - medium
+     - The testbenches tied the ports and the core's VSS to one ideal ground. With the ports on a board ground
+       and 50 pH between it and the chip's VSS, isolation fell to 32.0 dB.
+     - A package case: 0.5 nH between the chip's VSS and the antenna's ground, with the PA and LNA referenced
+       to the chip's VSS. The datasheet says how the VSS pins and each port's reference must be connected.
+     - package_* rows of signoff/hurpi.toml (whole switch) and core_package_* rows of
+       signoff/hurpi_core.toml (core alone, resistance extraction)
+   * - DR-39
+     - medium
+     - The ANT pin has no pad capacitance or ESD path in any testbench. 150 fF and a pair of the kit's ESD
+       diodes raised TX loss from 1.54 to 1.66 dB at tt before retuning.
+     - Not fixed yet. The antenna pad, its protection and the retuned antenna node belong with the drawn
+       macro and its pads, which are not drawn yet.
+     - none yet
+   * - DR-40
+     - medium
+     - With the supply off or ramping and the PA on, no shunt can be on: isolation reads 5.6 dB at 1 mV of VDD.
+     - Not fixed yet. No ramp testbench and no sequencing rule exist. The datasheet's sequencing rule (PA off
+       until VDD and island_ready_us) is the only cover.
+     - none yet

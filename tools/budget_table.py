@@ -25,6 +25,11 @@ ISOLATION_LINES = (("inductor_q", "inductor Q"), ("bias_networks", "bias network
                    ("transistors", "sp testbench on transistors"))
 
 
+METAL_FIGURES = (("tx", "TX loss"), ("rx", "RX loss"), ("iso", "isolation"))
+METAL_LINES = (("total", "total on the resistance extraction"), ("metal", "every parasitic resistor"),
+               ("contacts", "of which the finger contact lumps"))
+
+
 class TableError(ValueError):
     pass
 
@@ -53,6 +58,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run, as the page names it")
     parser.add_argument("--schematic", help="output folder of a --schematic run of the budget at tt and ss_hot")
     parser.add_argument("--schematic-run", help="that run, as the page names it")
+    parser.add_argument("--core", help="signoff's output folder of the core configuration's run, for the metal line")
     parser.add_argument("--output", default=str(ROOT / "doc" / "error_budget_tables.rst"))
     args = parser.parse_args(argv)
 
@@ -81,6 +87,22 @@ def main(argv=None):
                 for corner, figures in extracted.items()]
         parts += ["Agreement with the sp testbenches on transistors, largest difference in TX loss, RX loss and isolation (dB):", "",
                   rst.table(["corner", "core runs against sp", "fitted Pi network against sp"], rows), ""]
+        if args.core:
+            try:
+                metal = logs.corner_figures(args.core, "metal", CORNERS, "tx_metal_db")
+            except logs.LogError as error:
+                raise TableError(str(error)) from None
+            rows = []
+            for prefix, label in METAL_FIGURES:
+                for key, words in METAL_LINES:
+                    name = f"{prefix}_{key}_db"
+                    missing = [corner for corner, figures in metal.items() if name not in figures]
+                    if missing:
+                        raise TableError(f"{name} is missing at {', '.join(missing)}")
+                    rows.append([label, words] + [f"{metal[corner][name]:.3f}" for corner in CORNERS])
+            parts += ["Metal line of the core alone on its resistance-and-capacitance extraction, each line the "
+                      f"drop when that resistance is shorted ({args.run}, signoff/hurpi_core.toml):", "",
+                      rst.table(["figure (dB)", "line"] + list(CORNERS), rows), ""]
         if args.schematic:
             if not args.schematic_run:
                 raise TableError("--schematic needs --schematic-run")

@@ -26,3 +26,10 @@ not chosen for time alone. Measured at tt on the same loaded machine:
 | 4 / 4 | not run | about 9.5 min |
 
 The settle bench's limit is raised to the time it takes on the extracted core, and CI prints its own duration.
+
+## Later
+
+The fingers were drawn long to keep this count down, and their straps then cost more than their channel
+(doc/notes/finger-straps.md). The devices are now drawn with 100 and 50 fingers again, and `make core` merges
+each device's fingers in the capacitance-only netlist that the transients simulate, so those benches see 12
+shunt instances. The resistance extraction keeps every finger and runs only small-signal testbenches.

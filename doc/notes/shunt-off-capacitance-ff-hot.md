@@ -26,3 +26,10 @@ the p-well perimeter, so it sets where the unit sits in the window.
 Each TX device is drawn with 16 fingers of 42.5 um (w = 680 um kept), and each RX device with 10 fingers of
 32 um. The schematic units read 132.7 to 172.5 fF (TX) and 115.5 to 142.3 fF (RX) over the four corners. Fewer,
 wider fingers also keep the extracted netlist small enough for the transient benches (doc/notes/extraction-time.md).
+
+## Later
+
+The short fingers of the redrawn core (100 and 50 fingers, doc/notes/finger-straps.md) and their smaller deep
+n-well perimeter took the TX unit to 129.0 fF at ff_hot. Each TX p-well now reaches 1 um further past its device
+on the left, the right and the outer side (618.6 um2), and the unit reads 133.8 fF at ff_hot and 174.3 fF at
+ss_hot.
