@@ -6,13 +6,12 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from hurpi import current, wrdata  # noqa: E402
+from hurpi import current, ngspice, wrdata  # noqa: E402
 
 F0 = 2.45e9
 PERIOD = 1 / F0
@@ -38,8 +37,6 @@ ISLAND = "xs_t1a_d1"
 NODES_CHECKED = {"txm": (("lt1", 1), ("lt2", -1), ("t1a", "t1b", "c_txm")),
                  "rxm": (("lr1", 1), ("lr2", -1), ("r1a", "r1b", "c_rxm"))}
 
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"unknown model|could not find|unable to find", re.I | re.M)
 
 
 class BenchError(RuntimeError):
@@ -134,16 +131,10 @@ wrdata {mode}.txt {vectors}
 
 def run(folder, mode, header, netlist):
     place = folder / mode
-    place.mkdir(exist_ok=True)
-    path = place / f"{mode}.sp"
-    path.write_text(deck(mode, header, netlist))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=place, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (place / f"{mode}.log").write_text(log)
-    failure = FAILURE.search(log)
-    if done.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed on {path} ({reason})")
+    try:
+        ngspice.run(place, mode, deck(mode, header, netlist))
+    except ngspice.SpiceError as error:
+        raise BenchError(str(error)) from None
     try:
         time, vectors, names = wrdata.read_wrdata(place / f"{mode}.txt", single_scale=True)
     except wrdata.WrdataError as error:

@@ -37,12 +37,6 @@ def identifier(net):
     return re.sub(r"\W+", "_", net).strip("_").lower()
 
 
-def figure(figures, corner, name):
-    if name not in figures[corner]:
-        raise logs.LogError(f"{name} is missing at {corner}")
-    return figures[corner][name]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="signoff's output folder of the run, such as build/signoff/hurpi")
@@ -65,8 +59,8 @@ def main(argv=None):
                     if (net, level) not in paths[corner]:
                         raise logs.LogError(f"no worst path of {net} at {level} dBm at {corner}")
                     prefix = f"net_{identifier(net)}_{level}dbm"
-                    current = figure(figures, corner, f"{prefix}_ma")
-                    limit = figure(figures, corner, f"{prefix}_limit_ma")
+                    current = logs.figure(figures, corner, f"{prefix}_ma")
+                    limit = logs.figure(figures, corner, f"{prefix}_limit_ma")
                     cells.append(f"{current:.2f} / {limit:.2f} ({current / limit:.2f})")
                     path, layer, mode = paths[corner][net, level]
                     if f"{path} ({layer}, {mode})" not in named:
@@ -78,15 +72,15 @@ def main(argv=None):
         for level in LEVELS_DBM:
             suffix = "" if level == LEVELS_DBM[0] else f"_{level}dbm"
             summary.append([f"worst ratio at {level} dBm" + (" (row rf_current_density, at most 1.0)" if not suffix else "")]
-                           + [f"{figure(figures, corner, 'rf_current_density' + suffix):.2f}" for corner in corners])
+                           + [f"{logs.figure(figures, corner, 'rf_current_density' + suffix):.2f}" for corner in corners])
         for mode in MODES:
             for level in LEVELS_DBM:
                 summary.append([f"{mode} at {level} dBm, largest change of an RMS current between windows (%)"]
-                               + [f"{figure(figures, corner, f'{mode}_{level}dbm_settle_pct'):.2f}" for corner in corners])
+                               + [f"{logs.figure(figures, corner, f'{mode}_{level}dbm_settle_pct'):.2f}" for corner in corners])
         for level in LEVELS_DBM:
             summary.append([f"transmit at {level} dBm, island d1 (V) and its slope (V/us)"]
-                           + [f"{figure(figures, corner, f'transmit_{level}dbm_d1_v'):.3f}, "
-                              f"{figure(figures, corner, f'transmit_{level}dbm_d1_slope_v_per_us'):.3f}"
+                           + [f"{logs.figure(figures, corner, f'transmit_{level}dbm_d1_v'):.3f}, "
+                              f"{logs.figure(figures, corner, f'transmit_{level}dbm_d1_slope_v_per_us'):.3f}"
                               for corner in corners])
     except logs.LogError as error:
         print(f"current_table: {error}", file=sys.stderr)

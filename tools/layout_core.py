@@ -515,6 +515,21 @@ def units():
     return tx_unit(tx_device, tx_end, tx_info), rx_unit(rx_device, rx_end, rx_info)
 
 
+def gap_capacitor(top, gap, y, size, band):
+    """A node capacitor centred in the gap between an arm's near units, its bottom plate's metal 3 and 4 run
+    straight down into the vss band, which fills the gap: (plate cuts, strip cuts)."""
+    gap_x0, gap_x1 = gap
+    x = (gap_x0 + gap_x1) / 2 - size / 2
+    plate_cuts = mim(top, x, y, size)
+    box(top, M3, x - 1.0, 0.0, x + size + 1.0, y + size + 1.0)
+    box(top, M4, x - 1.0, 0.0, x + size + 1.0, y - 1.5)
+    strip_cuts = {"via3": cuts(top, CUTS[3], x - 1.0, 0.0, x + size + 1.0, y - 1.5, space=0.6)}
+    for layer in (M4, M5):
+        box(top, layer, gap_x0, 0.0, gap_x1, band)
+    cuts(top, CUTS[4], gap_x0, 0.0, gap_x1, band, space=0.8)
+    return plate_cuts, strip_cuts
+
+
 def core():
     (tx, tx_pins), (rx, rx_pins) = units()
     top = gdstk.Cell("hurpi_core")
@@ -597,15 +612,7 @@ def core():
     gap_x0, gap_x1 = gaps["t1b"]
     join = (tx_at["t1b"](array_left) - 2.0, tx_at["t1a"](array_left) + 2.0)
     box(top, M5, join[0], tx_top - 40.0, join[1], tx_top)
-    cx = (gap_x0 + gap_x1) / 2 - TXM_CAP / 2
-    cap_y = tx_top - 20.0 - TXM_CAP / 2
-    txm_cuts = mim(top, cx, cap_y, TXM_CAP)
-    box(top, M3, cx - 1.0, 0.0, cx + TXM_CAP + 1.0, cap_y + TXM_CAP + 1.0)
-    box(top, M4, cx - 1.0, 0.0, cx + TXM_CAP + 1.0, cap_y - 1.5)
-    strip_cuts = {"via3": cuts(top, CUTS[3], cx - 1.0, 0.0, cx + TXM_CAP + 1.0, cap_y - 1.5, space=0.6)}
-    for layer in (M4, M5):
-        box(top, layer, gap_x0, 0.0, gap_x1, TX_BAND)
-    cuts(top, CUTS[4], gap_x0, 0.0, gap_x1, TX_BAND, space=0.8)
+    txm_cuts, strip_cuts = gap_capacitor(top, gaps["t1b"], tx_top - 20.0 - TXM_CAP / 2, TXM_CAP, TX_BAND)
     vss_pins.append(((gap_x0 + gap_x1) / 2, TX_BAND / 2))
     vss_pins.append((tx_at["t2"](tx_pins["vss"][0]), TX_BAND / 2))
     label(top, "txm", M5, (gap_x0 + gap_x1) / 2, tx_top - 20.0)
@@ -632,14 +639,8 @@ def core():
     box(top, M5, rx_at["r1a"](x0), pad_lo, rx_at["r1b"](x0), pad_hi)
     rx_cap_x = (gap_x0 + gap_x1) / 2 - RXM_CAP / 2
     rx_cap_y = RX_BAND + 2.5
-    rxm_cuts = mim(top, rx_cap_x, rx_cap_y, RXM_CAP)
     box(top, M5, rx_cap_x - 1.0, rx_cap_y, rx_cap_x + RXM_CAP + 1.0, pad_hi)
-    box(top, M3, rx_cap_x - 1.0, 0.0, rx_cap_x + RXM_CAP + 1.0, rx_cap_y + RXM_CAP + 1.0)
-    box(top, M4, rx_cap_x - 1.0, 0.0, rx_cap_x + RXM_CAP + 1.0, rx_cap_y - 1.5)
-    rxm_strip = {"via3": cuts(top, CUTS[3], rx_cap_x - 1.0, 0.0, rx_cap_x + RXM_CAP + 1.0, rx_cap_y - 1.5, space=0.6)}
-    for layer in (M4, M5):
-        box(top, layer, gap_x0, 0.0, gap_x1, RX_BAND)
-    cuts(top, CUTS[4], gap_x0, 0.0, gap_x1, RX_BAND, space=0.8)
+    rxm_cuts, rxm_strip = gap_capacitor(top, gaps["r1a"], rx_cap_y, RXM_CAP, RX_BAND)
     vss_pins.append(((gap_x0 + gap_x1) / 2, RX_BAND / 2))
     vss_pins.append((rx_at["r2"](rx_pins["vss"][0]), RX_BAND / 2))
     label(top, "rxm", M5, (gap_x0 + gap_x1) / 2, (pad_lo + pad_hi) / 2)

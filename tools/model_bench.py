@@ -5,7 +5,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from hurpi import compression, figures, rf, shunt_model, touchstone, wrdata  # noqa: E402
+from hurpi import compression, figures, ngspice, rf, shunt_model, touchstone, wrdata  # noqa: E402
 
 F0 = 2.45e9
 NODES = ["ant", "txm", "txp", "rxm", "rxp"]
@@ -42,8 +41,6 @@ RECEIVE_NS = 20
 TRANSISTOR_SWEEP_TOP_DBM = 22
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$")
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"unknown model|could not find|unable to find", re.I | re.M)
 
 
 class BenchError(RuntimeError):
@@ -52,17 +49,11 @@ class BenchError(RuntimeError):
 
 def run_deck(folder, name, text, wanted=()):
     """Run one deck in its own folder. Returns the figures it echoed."""
-    place = folder / name
-    place.mkdir(exist_ok=True)
-    deck = place / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (place / f"{name}.log").write_text(log)
-    failure = FAILURE.search(log)
-    if done.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed on {deck} ({reason})")
+    deck = folder / name / f"{name}.sp"
+    try:
+        log = ngspice.run(folder / name, name, text)
+    except ngspice.SpiceError as error:
+        raise BenchError(str(error)) from None
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)

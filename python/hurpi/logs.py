@@ -33,3 +33,10 @@ def corner_figures(folder, bench, corners, required):
     """The figures of one bench at each corner of a signoff output folder."""
     return {corner: read_figures(pathlib.Path(folder) / "spec" / bench / corner / "command.log", required)
             for corner in corners}
+
+
+def figure(figures, corner, name):
+    """One figure of corner_figures, which must be there."""
+    if name not in figures[corner]:
+        raise LogError(f"{name} is missing at {corner}")
+    return figures[corner][name]
