@@ -71,6 +71,24 @@ The RF pins sit at 0 V DC, so the antenna and both amplifiers must be AC-coupled
 line at 0 V in receive mode. In every testbench the logic pins are driven by a buffer of the kit's standard
 cells.
 
+Grounding
+---------
+
+The shunts return their RF current to VSS, so isolation is set by the resistance and inductance of that
+return as much as by the shunts themselves. hurpi_core draws VSS as five pieces on metal 5, each beside the
+shunts and capacitors that return through it: the far TX stack, the near TX pair with C_TXM, the antenna
+node (C_ANT, R_LINE, the bias rail and the substrate tie), the near RX pair with C_RXM, and the far RX unit
+(see Layout). The pieces are not joined inside the core. Each must reach the chip's ground plane through its
+own connection, and the level above must not join them through a narrow strap, because a resistance shared by
+the RX shunts' returns costs isolation directly: in probe runs at review on the first drawing, 0.5 ohm in
+series with their common return gave 41.1 dB at tt and 2 ohm gave 29.8 dB.
+
+The power amplifier's and the low-noise amplifier's references must be the switch's own VSS, not a board
+ground. With both on the chip's VSS and 0.5 nH between that VSS and the antenna's ground, every row holds at
+every corner (rows package_* and core_package_*, see Design rows). With the ports referenced to a board ground
+instead and 50 pH between the board and the chip's VSS, isolation falls to 32.0 dB at tt (150 pH: 22.4 dB,
+500 pH: 11.4 dB), from probe runs at review on the capacitance-only extraction of the first drawing.
+
 Operating conditions
 --------------------
 
@@ -90,7 +108,9 @@ of steady transmit are within the rating at every corner (a stretch row), but th
 are not run there.
 
 Switching is specified with the power amplifier off. Full power is allowed from island_ready_us after an entry
-into transmit (see Mode changes).
+into transmit (see Mode changes). With VDD off or still ramping no shunt can be on, and isolation is only a few
+dB, so the power amplifier must stay off until VDD is within its operating range and island_ready_us has
+passed after EN and TX_EN select transmit. No supply ramp has been simulated.
 
 Absolute maximum ratings
 ------------------------

@@ -323,7 +323,7 @@ parameters). No requirement was eased.
      - 100 fingers of 6.8 um a TX device and 50 of 6.4 um an RX unit, about 0.05 and 0.09 ohm of strap a
        side. The capacitance-only netlist merges each device's fingers for the transients. The TX p-wells grow
        by 1 um so the unit's off capacitance keeps its window (doc/notes/finger-straps.md). What remains is
-       the fingers' contact resistance (doc/notes/finger-contact-lumps.md).
+       the resistance at the fingers' terminals (doc/notes/finger-terminal-resistance.md).
      - signoff/hurpi_core.toml: unit_ron (stretch rows tx_unit_on_resistance, rx_unit_on_resistance beside
        the schematic units), metal (tx_metal_line), resistance (the *_metal_resistance stretch rows)
    * - DR-37

@@ -27,7 +27,7 @@ ISOLATION_LINES = (("inductor_q", "inductor Q"), ("bias_networks", "bias network
 
 METAL_FIGURES = (("tx", "TX loss"), ("rx", "RX loss"), ("iso", "isolation"))
 METAL_LINES = (("total", "total on the resistance extraction"), ("metal", "every parasitic resistor"),
-               ("contacts", "of which the finger contact lumps"))
+               ("finger", "of which those on a finger's terminal"))
 
 
 class TableError(ValueError):

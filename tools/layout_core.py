@@ -183,7 +183,7 @@ def nfet(name, fingers, finger_w):
     for i in range(fingers + 1):
         strip(i * pitch + gap / 2, i % 2 == 1)
 
-    # buses
+    # buses along the whole row, so each strip's current goes straight up through the bus's own cuts
     bus_left, bus_right = 0.05, x_end - 0.05
     top_cuts = stack(cell, bus_left, w + 0.4, bus_right, w + 2.4, 1, 3)
     bottom_cuts = stack(cell, bus_left, -2.5, bus_right, -1.4, 1, 2)
@@ -368,6 +368,7 @@ def tx_unit(device, x_end, info):
     bottom_y = island_bottom - 2.0 - array_h
     cell.add(gdstk.Reference(top, (array_x, top_y)))
     cell.add(gdstk.Reference(bottom, (array_x, bottom_y)))
+    # the d1 bus meets the block plates' metal-3 sheet over the device's whole width
     box(cell, M3, 0.05, w + 2.4, x_end - 0.05, top_y + 0.5)
     box(cell, M5, rf_strip[0], rf_strip[1], rf_strip[2], top_y + 0.5)
     box(cell, M5, array_x, bottom_y + array_h - 0.5, array_x + array_w, mirror(w + 0.4))
@@ -421,7 +422,8 @@ def rx_unit(device, x_end, info):
     (ring_x0, ring_y0, ring_x1, ring_y1), well_strip = wells(cell, [(-1.0, -1.5, x_end + 2.0, w + 1.3)],
                                                              x_end + 2.0, y["well"])
 
-    # drain bus up to the rf pad
+    # drain bus up to the rf pad, both as wide as the device: a near unit's 19 ma rms at 20 dbm is then
+    # under 0.04 of the metal-5 limit, and the strips below it are what the current density reads
     drain_cuts = info["top"] | stack(cell, 0.05, w + 0.4, x_end - 0.05, w + 2.4, 3, 5)
     pad_top = w + 18.0
     box(cell, M5, 0.05, w + 0.4, x_end - 0.05, pad_top)
@@ -568,6 +570,8 @@ def core():
         for layer, count in mim(top, ant_x + 4.0, cy, ANT_CAP).items():
             ant_cuts[layer] = ant_cuts.get(layer, 0) + count
         plates.append(cy)
+    # c_ant carries the core's largest current, about 70 ma rms at 20 dbm in receive, so its plates' metal-3
+    # sheet runs at their full width straight down into the band
     box(top, M3, ant_x + 3.0, 0.0, ant_x + ANT_CAP + 5.0, plates[-1] + ANT_CAP + 1.0)
     cuts(top, CUTS[2], ant_x + 3.0, RAILS["vss"][0], ant_x + ANT_CAP + 5.0, RAILS["vss"][1])
     # the antenna's return band is the one rf vss piece tied to the bias rail and the substrate ring
@@ -610,6 +614,7 @@ def core():
     # and its bottom plate's return down the gap into the near pair's band
     tx_top = tx_pins["top"] - tx_pins["base"]
     gap_x0, gap_x1 = gaps["t1b"]
+    # the join is 40 um of metal 5 for the txm pin's current into both arrays and c_txm
     join = (tx_at["t1b"](array_left) - 2.0, tx_at["t1a"](array_left) + 2.0)
     box(top, M5, join[0], tx_top - 40.0, join[1], tx_top)
     txm_cuts, strip_cuts = gap_capacitor(top, gaps["t1b"], tx_top - 20.0 - TXM_CAP / 2, TXM_CAP, TX_BAND)

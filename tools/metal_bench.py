@@ -20,8 +20,9 @@ TRANSISTOR = re.compile(r"^X\S*\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet
 
 
 def shorted(netlist, finger_lumps_only):
-    """The netlist with its parasitic resistors shorted: every one, or only those that join a transistor's
-    terminal point to its net, which hold each finger's contacts and diffusion."""
+    """The netlist with its parasitic resistors shorted: every one, or only those that end on a transistor's
+    terminal point. Magic's reduced network holds there each finger's contacts and diffusion, with whatever
+    of its strap the reduction folded in."""
     points = set()
     for line in netlist.splitlines():
         match = TRANSISTOR.match(line)
@@ -68,7 +69,7 @@ def main():
 
     # the core alone as extracted, with the finger lumps shorted, and with all its wiring resistance shorted
     variants = {"full": (netlist, 0)}
-    variants["contacts"] = shorted(netlist, True)
+    variants["finger"] = shorted(netlist, True)
     variants["metal"] = shorted(netlist, False)
     core = {}
     for variant, (text, count) in variants.items():
@@ -85,7 +86,7 @@ def main():
         total = core["full", mode][name]
         figures[f"{short}_total_db"] = total
         figures[f"{short}_metal_db"] = total - core["metal", mode][name]
-        figures[f"{short}_contacts_db"] = total - core["contacts", mode][name]
+        figures[f"{short}_finger_db"] = total - core["finger", mode][name]
 
     # the whole switch, driver from its schematic, on this extraction
     for mode in ("tx", "rx"):

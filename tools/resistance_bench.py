@@ -40,7 +40,7 @@ def main():
         raise SystemExit(f"resistance: {path}: {error}")
 
     # printed against the metal budget, not judged. the first figure runs to the transistor terminal points,
-    # the second stops where each finger's contact lump joins the metal
+    # the second leaves out each transistor terminal's own resistors, in which magic holds the finger's contacts
     for name, table in (("path", found), ("metal", found_metal)):
         for pin, (ohms, terminal) in table.items():
             print(f"{pin}_{name}_ohm = {ohms:.4g}")

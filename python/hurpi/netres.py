@@ -122,9 +122,10 @@ def read_netlist(text, cell=None):
 
 
 def without_finger_lumps(netlist):
-    """The netlist with the resistor that joins each transistor terminal point to its net set to a short.
+    """The netlist with every resistor that ends on a transistor terminal point set to a short.
 
-    Magic lumps a finger's contacts and diffusion into that one resistor, so what remains is the metal.
+    Magic's reduced network holds a finger's contacts and diffusion there, with whatever of its strap the
+    reduction folded in, so what remains is the wiring up to the fingers.
     """
     points = {terminal.node for terminal in netlist.terminals if "fet_" in terminal.model.lower()}
     shorted = [(a, b, SHORT_OHMS if points & {a, b} and ohms <= OPEN_OHMS else ohms) for a, b, ohms in netlist.resistors]

@@ -27,4 +27,4 @@ tools/layout_core.py now returns every shunt's current on the top metals to VSS 
 
 The core's small-signal rows are now judged on the resistance-and-capacitance extraction at every corner in
 signoff/hurpi_core.toml, and the planted fault rx_source_tie (the old tie put back) must fail its isolation
-row there. What the metal still costs is in doc/notes/finger-contact-lumps.md.
+row there. What the metal still costs is in doc/notes/finger-terminal-resistance.md.
