@@ -29,22 +29,26 @@ inductors of Q = 10 lose more than the 2.0 dB that the specification allows, so 
 
 ## Results
 
-All figures come from one `.ci/run` of commit 3c2f11f on 2026-12-24 in a fresh clone with an empty HOME
-(`signoff run signoff/hurpi.toml` and `signoff run signoff/hurpi_core.toml`). Every testbench of the switch
-simulates the extracted core (Magic, capacitance only, with hurpi_wells for the well junctions), the
-schematic driver and the lumped inductor models. The shunt-unit rows (off capacitance and resistance) are
-block runs of the schematic units. Corners are those of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V,
-85 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low).
+All figures come from one `.ci/run` of commit 3fe7529 on 2026-12-24 in a fresh clone with an empty HOME, held to
+two cores of this machine with `taskset -c 0,1` (`signoff run signoff/hurpi.toml` and `signoff run
+signoff/hurpi_core.toml`). The core is extracted twice by Magic. signoff/hurpi.toml simulates the whole switch
+on the capacitance-only extraction, with each device's fingers merged into one instance, the schematic driver,
+hurpi_wells for the well junctions and the lumped inductors. signoff/hurpi_core.toml judges the drawn core on
+its resistance-and-capacitance extraction (15,025 resistors, every finger kept). Corners are those of the
+specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap
+high) and ff_hot (1.98 V, 85 C, res and cap low).
+
+The specification's rows, whole switch, capacitance-only extraction:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| TX insertion loss at 2.45 GHz (dB) | at most 2.0 | 1.545 | 1.616 | 1.574 | 1.572 |
-| TX-to-RX isolation, 2.40 to 2.48 GHz (dB) | at least 30 | 56.4 | 50.9 | 56.8 | 54.6 |
-| RX insertion loss at 2.45 GHz (dB) | at most 2.0 | 1.361 | 1.468 | 1.425 | 1.368 |
-| Return loss in transmit mode (dB) | at most -10 | -16.6 | -19.4 | -19.7 | -14.2 |
-| Return loss in receive mode (dB) | at most -10 | -21.9 | -16.9 | -16.9 | -16.5 |
+| TX insertion loss at 2.45 GHz (dB) | at most 2.0 | 1.587 | 1.678 | 1.632 | 1.601 |
+| TX-to-RX isolation, 2.40 to 2.48 GHz (dB) | at least 30 | 56.3 | 50.8 | 56.6 | 54.3 |
+| RX insertion loss at 2.45 GHz (dB) | at most 2.0 | 1.410 | 1.532 | 1.483 | 1.406 |
+| Return loss in transmit mode (dB) | at most -10 | -17.1 | -20.1 | -20.4 | -14.5 |
+| Return loss in receive mode (dB) | at most -10 | -22.4 | -17.3 | -17.2 | -16.8 |
 | TX input P1dB (dBm) | at least 14 (stretch 17) | 22 or more | 22 or more | 22 or more | 22 or more |
-| Largest device share of a stack's swing at 12 dBm (%) | stretch, at most 60 | 50.2 | 50.4 | 50.2 | 50.2 |
+| Largest device share of a stack's swing at 12 dBm (%) | stretch, at most 60 | 50.3 | 50.2 | 50.2 | 50.5 |
 | Settling after a TX_EN edge (us) | at most 1 | 0.396 | 0.518 | 0.530 | 0.308 |
 | Supply current, worse mode (uA) | at most 1, tt only | 0.333 | | | |
 | Function through the pins, routed | 1 | 1 in 5 of 5 samples, 1 | 1 | 1 | 1 |
@@ -52,57 +56,68 @@ block runs of the schematic units. Corners are those of the specification: tt (1
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 (Icarus, no corner) | | | |
 | Flow: routing violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 2.248, 1.274 (slow and fast libraries) | | | |
 
-P1dB is a lower bound at every corner. The sweep ends at 22 dBm, where the gain has fallen by less than
-0.01 dB (doc/notes/p1db-above-sweep.md). The project's own rows of the same run:
+The same small-signal rows on the resistance-and-capacitance extraction (signoff/hurpi_core.toml). The whole
+switch runs the sp_tx and sp_rx testbenches with the driver's schematic in the metal testbench, and the core
+alone has ideal 50 ohm ports and ideal mode levels:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| V_OFF at the transmit operating point (V) | 0.9 to 1.1 | 1.015 (1.015 to 1.018 over 5 samples) | 0.902 | 0.934 | 1.095 |
-| island_ready_us after an entry into transmit (us) | at most 10 | 0.46 | 0.63 | 1.55 | 0.37 |
-| Peak gate-to-channel of a TX device at 14 dBm (V) | at most 1.98 | 1.447 | 1.321 | 1.358 | 1.550 |
-| Peak drain-to-source of a TX device at 14 dBm (V) | at most 1.98 | 0.845 | 0.827 | 0.815 | 0.885 |
-| Peak gate-to-channel at 17 dBm (V) | stretch, at most 1.98 | 1.635 | 1.504 | 1.539 | 1.747 |
-| Peak drain-to-source at 17 dBm (V) | stretch, at most 1.98 | 1.201 | 1.163 | 1.155 | 1.255 |
-| 14 dBm at island_ready_us after receive: gate, drain (V), loss (dB) | 1.98, 1.98, 2.0 | | | 1.359, 0.860, 1.625 | 1.571, 0.916, 1.599 |
-| TX_EN glitches at 14 dBm: gate, drain (V) | at most 1.98 | | | | 1.577, 1.230 |
-| EN drop at 14 dBm: gate, drain (V) | at most 1.98 | | | | 1.875, 1.228 |
+| Whole switch: TX loss, isolation, RX loss (dB) | 2.0, 30, 2.0 | 1.709, 48.1, 1.481 | 1.805, 44.6, 1.595 | 1.761, 48.3, 1.550 | 1.712, 46.9, 1.481 |
+| Whole switch: return loss, TX and RX mode (dB) | -10, -10 | -17.4, -21.5 | -20.4, -16.6 | -20.6, -16.6 | -14.7, -16.4 |
+| Core alone: TX loss, isolation, RX loss (dB) | 2.0, 30, 2.0 | 1.709, 48.1, 1.481 | 1.804, 44.6, 1.595 | 1.761, 48.3, 1.550 | 1.714, 46.9, 1.481 |
+| Core alone: return loss, TX and RX mode (dB) | -10, -10 | -17.4, -21.5 | -20.4, -16.6 | -20.6, -16.6 | -14.7, -16.4 |
+| Core alone, 0.5 nH to the antenna's ground: TX loss, isolation, RX loss (dB) | 2.0, 30, 2.0 | 1.739, 48.0, 1.475 | 1.792, 44.5, 1.564 | 1.748, 48.2, 1.514 | 1.786, 46.9, 1.514 |
+| Core alone, 0.5 nH: return loss, TX and RX mode (dB) | -10, -10 | -15.1, -18.5 | -18.1, -18.7 | -18.2, -19.1 | -12.8, -14.4 |
+| Metal line of the TX loss (dB) | stretch, at most 0.10 | 0.169 | 0.193 | 0.191 | 0.145 |
+| Drawn TX and RX unit on resistance (ohm) | stretch, at most 4.0 | 3.90, 3.88 | 4.77, 4.84 | 3.86, 3.84 | 4.15, 4.18 |
+| Schematic TX and RX unit on resistance, channel only (ohm) | stretch, at most 4.0 | 2.40, 2.37 | 3.21, 3.32 | 2.32, 2.32 | 2.68, 2.67 |
+
+The layout configuration also passed DRC (KLayout and Magic), LVS and extraction of the core and of each shunt
+unit drawn alone, and both planted layout faults failed as they must: the feed-forward plate on the wrong gate
+row failed LVS, and the RX source return drawn as a 0.6 um metal-2 tie (rx_source_tie) failed the core's
+isolation row. The largest DC resistance from each pin to a shunt or capacitor terminal, read from the
+resistance extraction with the resistors on each transistor terminal left out, is 0.049 ohm (ANT), 0.072 ohm
+(TXM), 0.034 ohm (TXP), 0.137 ohm (RXM), 0.156 ohm (RXP) and 0.554 ohm (VSS, to C_TXM's bottom plate), against
+the metal budget's 0.1 ohm (stretch rows).
+
+The project's own rows of the switch configuration, capacitance-only extraction:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| V_OFF at the transmit operating point (V) | 0.9 to 1.1 | 1.015 (1.015 to 1.018 over 5 samples) | 0.903 | 0.934 | 1.096 |
+| island_ready_us after an entry into transmit (us) | at most 10 | 0.50 | 0.64 | 1.49 | 0.36 |
+| Peak gate-to-channel of a TX device at 14 dBm (V) | at most 1.98 | 1.453 | 1.324 | 1.359 | 1.556 |
+| Peak drain-to-source of a TX device at 14 dBm (V) | at most 1.98 | 0.840 | 0.818 | 0.813 | 0.887 |
+| Peak gate-to-channel at 17 dBm (V) | stretch, at most 1.98 | 1.643 | 1.506 | 1.544 | 1.756 |
+| Peak drain-to-source at 17 dBm (V) | stretch, at most 1.98 | 1.191 | 1.149 | 1.152 | 1.257 |
+| 14 dBm at island_ready_us after receive: gate, drain (V), loss (dB) | 1.98, 1.98, 2.0 | | | 1.360, 0.853, 1.683 | 1.575, 0.937, 1.627 |
+| TX_EN glitches at 14 dBm: gate, drain (V) | at most 1.98 | | | | 1.583, 1.231 |
+| EN drop at 14 dBm: gate, drain (V) | at most 1.98 | | | | 1.873, 1.229 |
 | Break-before-make gap at the near shunts' gates (ns) | at least 20 | 229 to 234 over 5 samples | | | |
-| TX unit off capacitance (fF) | 130 to 185 | 151.3 | 172.5 | 168.3 | 132.7 |
-| RX unit off capacitance (fF) | 100 to 145 | 126.4 | 142.4 | 135.1 | 115.6 |
-| TX unit off parallel resistance (kohm) | at least 4.5 | 6.37 | 5.69 | 5.76 | 6.86 |
-| RX unit off parallel resistance (kohm) | at least 9 | 12.23 | 9.30 | 10.06 | 15.83 |
-| Drawn core alone, TX loss with ideal ports (dB) | at most 2.0 | 1.546 | 1.614 | 1.573 | 1.574 |
-| Model against transistors, RX loss and isolation (dB) | at most 0.1 each | 0.007, 0.0006 | 0.003, 0.0008 | 0.005, 0.0006 | 0.010, 0.0008 |
-| Model TX and RX unit Ron (ohm) | at most 4.0 | 2.37, 2.35 | 3.20, 3.28 | 2.31, 2.29 | 2.62, 2.62 |
-| Model TX and RX unit off resistance (kohm) | at least 4.5, 9 | 10.2, 57.7 | 11.5, 51.9 | 10.9, 53.6 | 9.3, 62.0 |
-| Error budget against the sp testbenches, core runs and fitted Pi network (dB) | at most 0.1 each | 0.004, 0.004 | 0.002, 0.002 | 0.003, 0.003 | 0.004, 0.004 |
+| TX unit off capacitance (fF) | 130 to 185 | 152.8 | 174.2 | 170.1 | 133.8 |
+| RX unit off capacitance (fF) | 100 to 145 | 123.4 | 139.3 | 131.6 | 113.5 |
+| TX unit off parallel resistance (kohm) | at least 4.5 | 6.37 | 5.70 | 5.76 | 6.85 |
+| RX unit off parallel resistance (kohm) | at least 9 | 12.90 | 9.85 | 10.63 | 16.66 |
+| Package case, whole switch: TX loss, isolation, RX loss (dB) | 2.0, 30, 2.0 | 1.622, 56.2, 1.406 | 1.674, 50.7, 1.502 | 1.626, 56.5, 1.448 | 1.676, 54.3, 1.442 |
+| Package case: return loss, TX and RX mode (dB) | -10, -10 | -14.7, -18.7 | -17.4, -19.7 | -17.5, -20.1 | -12.6, -14.6 |
+| RF current density at 17 dBm, worst path over its limit | at most 1.0 | 0.386 | 0.380 | 0.384 | 0.385 |
+| Model against transistors, RX loss and isolation (dB) | at most 0.1 each | 0.007, 0.002 | 0.002, 0.003 | 0.005, 0.003 | 0.009, 0.002 |
+| Model TX and RX unit Ron (ohm) | at most 4.0 | 2.40, 2.37 | 3.24, 3.32 | 2.35, 2.32 | 2.65, 2.67 |
+| Model TX and RX unit off resistance (kohm) | at least 4.5, 9 | 6.16, 12.93 | 5.53, 9.87 | 5.59, 10.66 | 6.60, 16.69 |
+| Error budget against the sp testbenches, core runs and fitted Pi network (dB) | at most 0.1 each | 0.004, 0.004 | 0.002, 0.002 | 0.003, 0.003 | 0.005, 0.004 |
 
-Figures printed beside the rows in the same run:
-
-| Figure | tt | ss_hot | ss_cold | ff_hot |
-|---|---|---|---|---|
-| break-before-make gap (ns) | 231.9 | 305.5 | 316.9 | 177.7 |
-| worst routed path loss in the function testbench (dB) | 1.57 | 1.73 | 1.65 | 1.62 |
-| RF line DC level in receive mode (mV) | -1.5 | -1.4 | -1.4 | -1.6 |
-| d1 island 1.2 us after an entry into transmit (V), its slope (V/us) | 0.992, 0.015 | 0.859, 0.012 | 0.874, 0.015 | 1.082, 0.018 |
-| supply current in transmit, receive and isolate (uA) | 0.333, 0.114, 0.114 | | | |
-| supply current at 14 dBm from the transmit operating point (uA) | 0.348 | | | |
-| charge drawn by one entry into transmit (nC) | 0.41 | | | |
+The worst RF path at every corner is the near RX units' metal-1 drain strips in transmit mode: 0.54 mA RMS
+against 1.40 mA at 17 dBm, and 0.55 of the limit at 20 dBm (0.54 to 0.55 over the corners). doc/current_tables.rst
+holds every net. The model and the budget fit and split the capacitance-only extraction, so their rows leave
+the metal out. The metal line of the error budget comes from the metal testbench of the layout configuration.
 
 The supply current is within its row but above 0.1 uA, because the TX gate-level divider draws 0.11 uA in
-every mode (doc/notes/en-drop-gate-oxide.md). The layout configuration passed DRC (KLayout and Magic), LVS
-and extraction, and its planted layout fault failed LVS as it must. The three planted faults of the switch were
-caught: the TX drive taken from the RX arm by tx_insertion_loss (15.3 dB at ff_hot), TX DC blocks of the wrong size in
-the unit and its drawing by the model's TX unit Ron (6.4 to 8.1 ohm), and an early island ground in the logic view
-by logic_bench (12544 failures). The crossings of the ranges outside CI
-are in doc/crossings.rst.
+every mode (doc/notes/en-drop-gate-oxide.md). The three planted faults of the switch were caught. The crossings
+of the ranges outside CI are in doc/crossings.rst, from an earlier drawing of the core.
 
-Both configurations ended SIGNOFF PASS. CI took 650 s on 8 cores. A `.ci/run` of commit db60d94, which differs
-from 3c2f11f in the datasheet's table generator, one row's description and documents, held to two cores of this
-machine with `taskset -c 0,1`, took 1304 s and also ended SIGNOFF PASS for both, within the 120-minute limit.
-`.ci/run`s of d76e14f (the model testbench's transient deck shared between its two runs) and 09b5dea (the
-budget testbench's netlists made once) took 510 s and 492 s on 8 cores, ended SIGNOFF PASS for both and gave
-every row the same value as the run of 3c2f11f. Most of the simulator time is the four settle runs, of about 5 minutes each with eight runs at once.
+Both configurations ended SIGNOFF PASS. The run took RUNTIME s on two cores. A `.ci/run` of commit 7ae0ca5,
+which differs from 3fe7529 in figure names, comments and documents, took 1018 s on 8 cores, also ended SIGNOFF
+PASS for both and gave the same figures.
 
 ## Use
 
@@ -153,7 +168,7 @@ The project needs these tools:
 | TX_EN | 1.8 V CMOS input | 1 selects transmit, 0 selects receive |
 | EN | 1.8 V CMOS input, static | 0 isolates both arms |
 | VDD | supply | 1.8 V, 1.62 V to 1.98 V |
-| VSS | ground | RF and supply ground |
+| VSS | ground | RF and supply ground, drawn in five pieces that must each reach the ground plane (datasheet, Grounding) |
 
 | EN | TX_EN | Mode | TX shunts | RX shunts |
 |---|---|---|---|---|
@@ -166,23 +181,28 @@ island_ready_us after an entry into transmit.
 
 ## Layout
 
-hurpi_core holds the shunt units, their DC blocks and feed-forward MIMs, the bias resistors, C_ANT and
-R_LINE in 1096 x 347 um. The four inductors stay off the core on pads of the RF nets (ANT, TXM, TXP, RXM,
-RXP), and the driver is simulated from its schematic. The three TX units and the three RX units are identical
-instances, and the two devices of each TX stack are mirror images. Magic extracts no p-well to deep n-well
-junction, so the simulated core is the extraction without its well capacitors plus hurpi_wells, which holds
-both well junctions of every unit on the kit's cards with rs = 0 (doc/notes/junction-series-resistance.md).
+hurpi_core holds the shunt units, their DC blocks and feed-forward MIMs, the bias resistors, C_ANT, C_TXM,
+C_RXM and R_LINE in 1186 x 263 um. The four inductors stay off the core on pads of the RF nets (ANT, TXM, TXP,
+RXM, RXP), and the driver is simulated from its schematic. The three TX units and the three RX units are
+identical instances, and the two devices of each TX stack are mirror images. Each TX device has 100 fingers of
+6.8 um and each RX device 50 of 6.4 um, so a strip's metal-1 strap stays near 1.2 ohm
+(doc/notes/finger-straps.md).
 
-The core is extracted twice. The whole switch's testbenches simulate the capacitance-only extraction, because
-a transient on the resistance extraction runs about ten times slower. In that netlist the fingers that share
-every terminal net, length and model are merged into one instance of nf fingers. A merged instance carries the
-kit's body resistors (rbodymod = 1, 50 ohm each) once instead of once a finger, as the schematic unit does.
-On the layout of commit f8229da at tt, merging raised the TX loss of sp_tx from 1.545 to 1.591 dB and the RX
-loss of sp_rx from 1.361 to 1.412 dB, and moved isolation by 0.05 dB. With rbodymod = 0 in both, the two
-netlists gave the same figures. The layout configuration judges the core's small-signal rows on the
-resistance-and-capacitance extraction, less the same well capacitors, and draws each shunt unit alone
-(tools/layout_units.py) with one substrate tap on VSS for DRC, LVS and its on resistance at 2.45 GHz. A unit's
-VSS label sits where its own return meets its VSS rail, so its on resistance holds none of the rail.
+Every shunt returns its current on the top metals into a VSS band under it. VSS is drawn in five pieces, each
+labelled on metal 5 beside the shunts that return through it, and the level above must join them (signoff's
+`joined = ["vss"]`). Only the antenna's piece touches the metal-2 bias rail and the substrate ring, so the core
+has one substrate tie (doc/notes/core-rf-return.md). The datasheet's Grounding section says how the pieces and
+the ports' references must be connected. tools/layout_core.py also writes build/gds/hurpi_core_paths.json, the
+layer, width or cut count and carried currents of every RF path, which the current testbench reads.
+
+Magic extracts no p-well to deep n-well junction, so each simulated netlist is the extraction without its well
+capacitors plus hurpi_wells, which holds both well junctions of every unit on the kit's cards with rs = 0
+(doc/notes/junction-series-resistance.md). The capacitance-only netlist merges the fingers that share every
+terminal net, length and model into one instance of nf fingers, so the transients see 12 shunt devices. A
+merged instance carries the kit's body resistors (rbodymod = 1) once instead of once a finger, as the schematic
+unit does, which adds about 0.05 dB to each loss (doc/notes/finger-straps.md). The resistance-and-capacitance
+netlist keeps every finger. tools/layout_units.py draws each shunt unit alone, with one substrate tap and its
+two VSS pieces (the RF band and the bias rail) labelled, for DRC, LVS and its on resistance at 2.45 GHz.
 
 ![hurpi_core](doc/hurpi_core_layout.png)
 
@@ -191,9 +211,9 @@ VSS label sits where its own return meets its VSS rail, so its on resistance hol
 The Verilog-A model (models/hurpi_shunt.va) is one shunt element with an on state (Ron and Con), an off state
 (Coff and Rp) and a smooth onset of conduction past a knee voltage of the off element's swing.
 cells/hurpi_model.spice places one element for each shunt unit, beside the same MIMs, R_LINE, inductors and
-driver as the transistor switch. The model testbench fits every element to runs of the extracted core at each
-corner and compares the model's sp testbenches with the transistors'. The datasheet lists the parameters and
-the accuracy.
+driver as the transistor switch. The model testbench fits every element to runs of the capacitance-only extraction of the
+core at each corner and compares the model's sp testbenches with the transistors'. Its elements therefore hold
+no metal resistance. The datasheet lists the parameters and the accuracy.
 
 The logic view (rtl/hurpi_mode.sv) is the driver's decode: the two isolate requests, the cross-coupled release,
 the island sequence and the strong phases of the gate divider and the V_OFF string. The driver's permits and
@@ -202,9 +222,12 @@ Icarus testbench wraps it in models of the permits and gate networks, a reset te
 and a test compares each gate of the RTL with the driver's netlist. The stock OpenROAD flow on sky130hd routes
 it and times it against a virtual clock at the slow and fast libraries with a 5% derate.
 
-The error budget (doc/error_budget.rst) splits the loss and isolation of the extracted core among inductor Q,
-Ron, the bias networks, Coff with the kit's body resistors and the extracted wiring, each line from a run of the
-core with that mechanism made ideal, and checks the result against the sp testbenches.
+The error budget (doc/error_budget.rst) splits the loss and isolation of the capacitance-only extraction among
+inductor Q, Ron, the bias networks, Coff with the kit's body resistors and the extracted wiring, each line from
+a run of the core with that mechanism made ideal, and checks the result against the sp testbenches. Its metal
+line comes from the metal testbench of the layout configuration, which runs the core on its resistance
+extraction as drawn, with the resistors on the fingers' terminals shorted, and with every parasitic resistor
+shorted.
 
 ## Files
 
@@ -215,8 +238,8 @@ core with that mechanism made ideal, and checks the result against the sp testbe
 | rtl | the logic view of the driver's decode |
 | flow | the OpenROAD flow's configuration, constraints and slack report for the logic view |
 | benches | ngspice testbenches of the rows, block testbenches under benches/blocks, the logic testbench under benches/logic, and their generators |
-| python/hurpi | measurement code: Touchstone, loss, isolation, return loss, P1dB, settling, error budget, and the tables and tree line of the generated pages |
-| tools | the layout script, the extraction's netlist filter, the junction cards, the command testbenches (model, budget, logic, flow), the shunt tables, the crossings, the step study, the plots and the generated pages |
+| python/hurpi | measurement code: Touchstone, loss, isolation, return loss, P1dB, settling, error budget, RF current density, DC resistance of an extracted net, the ngspice runner of the command testbenches, and the tables and tree line of the generated pages |
+| tools | the layout scripts of the core and of each unit alone, the extraction's netlist filter, the junction cards, the command testbenches (model, budget, current, metal, resistance, logic, flow), the shunt tables, the crossings, the step study, the plots and the generated pages |
 | tests | tests of the measurement code, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | the configurations, the locked limits and the pending list |
 | doc | datasheet with its tables, plots and ratings, error budget, design review, shunt tables, crossings, step study, layout picture, notes on design failures |
@@ -226,3 +249,11 @@ core with that mechanism made ideal, and checks the result against the sp testbe
 signoff/pending lists what stays open with its reason. V_OFF holds its 0.9 to 1.1 V window at the sign-off
 corners but spans 0.897 V to 1.137 V over the whole supply and temperature range, and three recorded attempts
 within the design did not close it (doc/notes/voff-window-attempts.md).
+
+These aims of the drawing are not gates and are missed at ss_hot on the resistance extraction: TX loss 1.80 dB
+against 1.7, isolation 44.6 dB against 45, and the drawn units' on resistance 4.77 and 4.84 ohm against the
+loss budget's 4.0. Most of what the metal costs sits in the resistance at the fingers' terminals, which the
+finger length does not move (doc/notes/finger-terminal-resistance.md). The VSS return to C_TXM's bottom plate
+reads 0.554 ohm against 0.1, about 0.3% of that capacitor's reactance, and the RXM and RXP plates 0.137 and
+0.156 ohm to the farthest finger. The antenna pad with its protection (design review DR-39) and a supply ramp
+case (DR-40) are not built yet.
