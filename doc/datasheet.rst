@@ -129,9 +129,11 @@ in that case.
 Electrical characteristics
 --------------------------
 
-The rows below are those of the specification, from the CI run of commit 3c2f11f (``signoff run`` of the
-whole switch and of the drawn core). Every testbench of the switch simulates the extracted core with the
-schematic driver and the lumped inductors. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and
+The rows below are those of the specification, from the CI run of commit 3fe7529 (``signoff run`` of the
+whole switch and of the drawn core). Every testbench of the switch simulates the capacitance-only extraction of
+the core, with each device's fingers merged, the schematic driver and the lumped inductors. The same
+small-signal rows on the core's resistance-and-capacitance extraction are under Design rows, where the
+whole switch reads 1.81 dB TX loss, 44.6 dB isolation and 1.60 dB RX loss at ss_hot, its worst corner. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and
 capacitors high), ss_cold (1.62 V, -40 C, high) and ff_hot (1.98 V, 85 C, low).
 
 .. include:: datasheet_tables.rst
@@ -219,6 +221,16 @@ change and glitch cases, the kit junction cards and the drawn core alone with id
    :start-after: .. begin own
    :end-before: .. end own
 
+The rows of the layout configuration judge the drawn core on its resistance-and-capacitance extraction at every
+corner: the core alone with ideal 50 ohm ports and mode levels, the same with 0.5 nH between the chip's VSS and
+the antenna's ground, and the whole switch's sp testbenches with the driver's schematic. The stretch rows print
+each drawn unit's on resistance beside its schematic channel, the metal line of the TX loss, and the largest DC
+resistance from each pin to a shunt or capacitor terminal against the metal budget of 0.1 ohm.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin core
+   :end-before: .. end core
+
 Model parameters and accuracy
 -----------------------------
 
@@ -249,7 +261,10 @@ Error budget
 The error budget (doc/error_budget.rst) splits the insertion loss and isolation of the extracted core among
 inductor Q, Ron, the bias networks, Coff with the kit's body resistors and the extracted wiring, each line from
 a run of its own, and checks the budget's network and a fitted Pi network against the sp testbenches. At
-ss_hot, the corner of the highest loss, the inductors take about 1.39 dB of the 1.62 dB transmit loss.
+ss_hot, the corner of the highest loss, the inductors take about 1.39 dB of the transmit loss. The budget
+runs on the capacitance-only extraction, so it leaves out the metal's resistance. Its metal line comes from
+the resistance extraction and is 0.14 to 0.19 dB of transmit loss and 7 to 8 dB of isolation over the corners,
+most of it in the resistance at the fingers' terminals (doc/notes/finger-terminal-resistance.md).
 
 Logic view
 ----------
@@ -289,10 +304,13 @@ Layout
 ------
 
 hurpi_core contains the TX shunt units with their DC blocks and feed-forward MIMs, the RX shunt units, the node
-capacitors, C_ANT, R_LINE and every bias resistor in 1096 x 347 um. The three TX units and the three RX units are
-identical instances, and the two devices of each TX stack are mirror images. The four inductors are placed off
-the core on the RF nets, and the driver is simulated from its schematic. The core passes DRC (KLayout and Magic)
-and LVS in the CI run of 3c2f11f.
+capacitors C_TXM and C_RXM, C_ANT, R_LINE and every bias resistor in 1186 x 263 um. The three TX units and the
+three RX units are identical instances, and the two devices of each TX stack are mirror images. The four
+inductors are placed off the core on the RF nets, and the driver is simulated from its schematic. Each TX
+device is drawn as 100 fingers of 6.8 um and each RX device as 50 fingers of 6.4 um. Every shunt's drain and
+source buses are stacked to metal 5 straight onto the RF plate above and the VSS band below, and the VSS bands
+lie over the bias and control rails, which run on metal 2 along the bottom of the core. The core, and each
+shunt unit drawn alone, pass DRC (KLayout and Magic), LVS and extraction in the CI run of 3fe7529.
 
 .. figure:: hurpi_core_layout.png
    :width: 100%
@@ -300,31 +318,47 @@ and LVS in the CI run of 3c2f11f.
    hurpi_core as drawn by tools/layout_core.py, pictured by tools/layout_png.py (``make picture``).
 
 The pin labels of hurpi_core are placed as below, in um from the lower-left corner of the cell's bounding box.
+VSS is labelled once on each of its five pieces.
 
-=====  ======================  ========  =========  =========
-Pin    Net of the switch       Layer     x (um)     y (um)
-=====  ======================  ========  =========  =========
-ANT    ANT                     metal 5   641.0      42.0
-TXM    L_T1 to L_T2            metal 5   413.0      299.6
-TXP    TX                      metal 5   102.0      299.6
-RXM    L_R1 to L_R2            metal 5   824.5      73.5
-RXP    RX                      metal 5   967.3      66.7
-GTX    driver, TX gates        metal 2   10.0       16.0
-BTX    driver, TX islands      metal 2   10.0       19.0
-GRX    driver, RX gates        metal 2   696.2      16.0
-VDD    supply                  metal 2   8.0        13.0
-VSS    ground                  metal 2   2.0        10.0
-=====  ======================  ========  =========  =========
+=====  ============================  ========  =========  =========
+Pin    Net of the switch             Layer     x (um)     y (um)
+=====  ============================  ========  =========  =========
+ANT    ANT                           metal 5   653.0      42.0
+TXM    L_T1 to L_T2                  metal 5   419.0      234.2
+TXP    TX                            metal 5   102.0      234.2
+RXM    L_R1 to L_R2                  metal 5   865.6      41.1
+RXP    RX                            metal 5   1047.3     41.1
+GTX    driver, TX gates              metal 2   10.0       16.0
+BTX    driver, TX islands            metal 2   10.0       19.0
+GRX    driver, RX gates              metal 2   708.2      16.0
+VDD    supply                        metal 2   8.0        13.0
+VSS    far TX stack                  metal 5   102.0      17.0
+VSS    near TX pair, C_TXM           metal 5   419.0      17.0
+VSS    antenna node, bias, ring      metal 5   652.8      17.0
+VSS    near RX pair, C_RXM           metal 5   865.6      14.0
+VSS    far RX unit                   metal 5   1047.3     14.0
+=====  ============================  ========  =========  =========
 
 The core also carries a label on the body and well net of every shunt unit. These nets attach the well-junction
 model hurpi_wells in simulation, because Magic extracts no p-well to deep n-well junction, and connect to nothing
 outside the core.
 
+Current in the RF paths
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The current testbench reads the RF current of every shunt unit and node capacitor at 17 and 20 dBm, available
+at TX in transmit mode and at ANT in receive mode, and holds each RF path of the drawing against the kit's limit
+for its layer at Tj = 90 C (RMS per um of width for metals, the DC-average figure per cut for vias). The table
+gives each net's worst path, from the CI run of 3fe7529.
+
+.. include:: current_tables.rst
+
 Not met or not measured
 -----------------------
 
-Every row of the specification was met at every corner in the CI run of 3c2f11f, and every planted fault
-was caught. These items are open or bounded:
+Every row of the specification was met at every corner in the CI run of 3fe7529, on the capacitance-only
+extraction and on the resistance-and-capacitance extraction, and every planted fault was caught. These items
+are open or bounded:
 
 - V_OFF holds its 0.9 to 1.1 V window at the sign-off corners but not over the whole range. An operating
   point of the driver reads 0.897 V at ff, 1.62 V and 85 C and 1.137 V at tt, 1.98 V and -40 C. Three
@@ -334,9 +368,16 @@ was caught. These items are open or bounded:
 - The 1 dB compression point of the transistor switch is not measured, only bounded at 22 dBm, and the TX
   devices reach their rating first (Absolute maximum ratings).
 - The model's TX knee and its compression point are lower bounds, because the TX stacks did not conduct
-  within the swing that the knee's runs reach.
+  within the swing that the knee's runs reach. The model is fitted to the capacitance-only extraction, so its
+  elements hold no metal resistance.
+- On the resistance extraction the drawn units read 4.77 (TX) and 4.84 ohm (RX) at ss_hot, above the 4.0 ohm
+  of the loss budget's far unit, and the drawing's aims of 1.7 dB TX loss and 45 dB isolation at the worst
+  corner are missed at ss_hot (1.80 dB, 44.6 dB). The VSS return to C_TXM's bottom plate and the RXM and RXP
+  plates are over the metal budget of 0.1 ohm (stretch rows).
 - The supply current of 0.333 uA at tt is within its 1 uA row. The crossings of the ranges outside CI are in
-  doc/crossings.rst, where the whole switch ran in small signal only.
-- The electrical, budget and model tables come from the CI run of 3c2f11f. The plots come from ``make plots``
-  and the ratings from ``make ratings``, each at the commit that its caption or run line names, with the
-  same cells and testbenches.
+  doc/crossings.rst, from an earlier drawing of the core, where the whole switch ran in small signal only.
+- The antenna pad and its ESD protection are not in any testbench (design review DR-39), and no supply ramp
+  has been simulated (DR-40).
+- The electrical, budget, model and current tables come from the CI run of 3fe7529. The plots come from
+  ``make plots`` and the ratings from ``make ratings``, each at the commit that its caption or run line names.
+  The ratings were made on an earlier drawing of the core.

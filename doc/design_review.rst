@@ -5,8 +5,9 @@ The plan was broken by working concrete cases through it, and each case that hel
 fix and the run that covers it. Cases DR-1 to DR-11 come from the first review of the plan, DR-12 from a
 second one, DR-13 to DR-20 from the review of the first circuit, DR-21 to DR-34 from the review of the model,
 logic view and budget, and DR-35 to DR-40 from the review of the drawn core. A run named in the last column is a row of
-signoff/hurpi.toml unless it is called a block run, and every such row that is built was met at its corners in the CI run of
-commit 3c2f11f on 2026-12-24, on the extracted core (README, Results). What stays open is on
+signoff/hurpi.toml unless it names signoff/hurpi_core.toml or is called a block run, and every such row that
+is built was met at its corners in the CI run of commit 3fe7529 on 2026-12-24, on the extracted core (README,
+Results). What stays open is on
 signoff/pending.
 
 .. list-table::

@@ -1,8 +1,8 @@
 Error budget
 ============
 
-The budget takes the switch's insertion loss and isolation apart by mechanism, on the drawn core as
-extracted. The budget testbench (tools/budget_runs.py, run by signoff at every corner) simulates the core
+The budget takes the switch's insertion loss and isolation apart by mechanism, on the drawn core's
+capacitance-only extraction, with each device's fingers merged. The budget testbench (tools/budget_runs.py, run by signoff at every corner) simulates the core
 alone with its five RF nodes (ANT, TXP, RXP, TXM, RXM) as 50 ohm ports, in transmit and in receive mode, with
 the gate and island levels taken from the driver's operating point. Each run gives the core's 5-port
 admittance, and the four inductor models close the network around it. Every line of the budget is the
@@ -33,7 +33,7 @@ run of its own.
 
 The lines are taken one at a time, so they need not add up to the total. The rest, the total less the
 dissipative lines, is mismatch loss and what the lines share. The extraction holds capacitance only, so the
-wiring adds no loss of its own. Its line is the change of loss when the wiring capacitance is taken out,
+wiring adds no loss of its own there. Its line is the change of loss when the wiring capacitance is taken out,
 and it is negative because the node MIMs were sized with that capacitance in place
 (doc/notes/core-wiring-detune.md). The kit's cap_mim_m3_1 is a pure capacitor in ngspice, so no line holds
 MIM series resistance.
@@ -48,12 +48,19 @@ its loss lines by the ABCD equations are listed beside the lines of the runs. Th
 run's operating point falls back to a transient one, when the driver's levels are not those of the mode,
 or when a unit's devices are not all found.
 
+The metal line comes from the resistance-and-capacitance extraction, which the layout configuration
+(signoff/hurpi_core.toml) judges. Its metal testbench (tools/metal_bench.py) runs the core alone with ideal
+ports and mode levels as extracted, with every resistor that ends on a transistor terminal shorted (Magic's
+reduced network holds there each finger's contacts and diffusion), and with every parasitic resistor shorted.
+Each line is the drop from the first run to one of the others, so for isolation it is the isolation that the
+metal takes away (a negative line).
+
 .. include:: error_budget_tables.rst
 
-The kit gives every nfet_01v8 instance its own body resistors (rbodymod = 1, 50 ohm each). The schematic
-unit is one instance of 16 fingers, while the extraction writes one instance a finger, so the schematic
-carries the body resistors once where the layout has 16 in parallel. The last table compares the line on the
-two netlists (`make budget` runs the schematic). The schematic core also lacks the wiring that the node
+The kit gives every nfet_01v8 instance its own body resistors (rbodymod = 1, 50 ohm each). The extraction
+writes one instance a finger, and the capacitance-only netlist that the budget runs merges a device's fingers
+into one instance again, as the schematic unit is, so both carry the body resistors once a device. The last
+table compares the line on the two netlists (`make budget` runs the schematic). The schematic core also lacks the wiring that the node
 MIMs were sized with, so its totals are not comparable, only its body-resistor line.
 
 Against the plan's budget at ss_hot (architecture, Network and loss budget), which set 1.56 dB for the

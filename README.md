@@ -34,7 +34,7 @@ two cores of this machine with `taskset -c 0,1` (`signoff run signoff/hurpi.toml
 signoff/hurpi_core.toml`). The core is extracted twice by Magic. signoff/hurpi.toml simulates the whole switch
 on the capacitance-only extraction, with each device's fingers merged into one instance, the schematic driver,
 hurpi_wells for the well junctions and the lumped inductors. signoff/hurpi_core.toml judges the drawn core on
-its resistance-and-capacitance extraction (15,025 resistors, every finger kept). Corners are those of the
+its resistance-and-capacitance extraction (15,025 resistors and 91 opens of about 1e14 ohm, every finger kept). Corners are those of the
 specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap
 high) and ff_hot (1.98 V, 85 C, res and cap low).
 
