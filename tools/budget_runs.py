@@ -231,9 +231,12 @@ wrdata {name}.txt {writes}
 
 def switch_deck(mode, header, netlist, kit, schematic):
     bench = (ROOT / "benches" / f"sp_{mode}.sp").read_text().split("\n", 1)[1]
-    # the operating-point seed names the extraction's flat nodes, which a schematic core lacks
+    # the operating-point seed names the extraction's flat nodes, which a schematic core holds inside its
+    # units. without the seed the schematic switch's operating point fell back to a transient one at tt
     if schematic:
-        bench = re.sub(r"(?m)^\.include \S*transmit_nodeset\.inc\n", "", bench)
+        seed = (ROOT / "benches" / "transmit_nodeset.inc").read_text()
+        seed = re.sub(r"xcore\.xs_(\w+?)_(d1|mid|s2)\b", r"xcore.xs_\1.\2", seed)
+        bench = re.sub(r"(?m)^\.include \S*transmit_nodeset\.inc\n", lambda _: seed, bench)
     bench = bench.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", kit)
     if SWEEP not in bench:
         raise RunError(f"benches/sp_{mode}.sp no longer sweeps with '{SWEEP}'")
