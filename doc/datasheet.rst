@@ -123,7 +123,7 @@ reaches 1.98 V, at each corner.
 .. include:: ratings.rst
 
 With EN dropped in the middle of a packet at 14 dBm, the TX stacks turn on under the full swing, and the largest
-gate-to-channel voltage reads 1.875 V at ff_hot (design row en_drop_gate). The margin to the rating is smallest
+gate-to-channel voltage reads 1.873 V at ff_hot (design row en_drop_gate). The margin to the rating is smallest
 in that case.
 
 Electrical characteristics
@@ -150,15 +150,15 @@ and flow rows come from the logic view (see Logic view).
    :width: 100%
 
    Insertion loss, isolation and return loss of both modes from 2.3 to 2.6 GHz at tt and at ss_hot, the corner
-   of the highest transmit loss in the CI run of 3c2f11f. The band of 2.40 to 2.48 GHz is shaded and the limits
-   are dotted. ``make plots`` at commit db60d94 (sp_tx and sp_rx), extracted hurpi_core with the schematic
+   of the highest transmit loss in the CI run of 3fe7529. The band of 2.40 to 2.48 GHz is shaded and the limits
+   are dotted. ``make plots`` at commit ae97d52 (sp_tx and sp_rx), capacitance-only extraction of hurpi_core with the schematic
    hurpi_driver. Script: tools/plot_sparameters.py.
 
 .. figure:: datasheet_compression.png
    :width: 100%
 
    Transmit gain against available input power, and the largest peak voltages of any TX device, at tt. The 1 dB
-   point lies above the sweep. ``make plots`` at commit db60d94 (p1db), extracted hurpi_core with the schematic
+   point lies above the sweep. ``make plots`` at commit ae97d52 (p1db), capacitance-only extraction of hurpi_core with the schematic
    hurpi_driver. Script: tools/plot_compression.py.
 
 Mode changes
@@ -173,10 +173,10 @@ of a run held in the target mode. The break-before-make gap is measured at the n
    :start-after: .. begin timing
    :end-before: .. end timing
 
-The gap that the function testbench prints at each corner runs from 177.7 ns at ff_hot to 316.9 ns at ss_cold
-(231.9 ns at tt). After an entry into transmit, the TX islands charge from 0 V to V_OFF through the driver's
+The gap that the function testbench prints at each corner runs from 177.7 ns at ff_hot to 316.5 ns at ss_cold
+(231.5 ns at tt). After an entry into transmit, the TX islands charge from 0 V to V_OFF through the driver's
 strong string for about 2 us and then hold on its hold string. island_ready_us is the time until every TX island
-node stays within 50 mV of its transmit operating point, at most 1.55 us (ss_cold). Full input power is allowed
+node stays within 50 mV of its transmit operating point, at most 1.49 us (ss_cold). Full input power is allowed
 from island_ready_us on. With 14 dBm applied at island_ready_us after an entry from receive, the peak device
 voltages stay within 1.98 V and the transmit loss within 2.0 dB at ff_hot and ss_cold (design rows
 ready_power_gate, ready_power_drain and ready_power_loss).
@@ -186,7 +186,7 @@ ready_power_gate, ready_power_drain and ready_power_loss).
 
    Loss of the selected path after a TX_EN edge in each direction at tt, with a 0 dBm tone, and its difference
    from the settled loss. The island level and slope at the end of each record are printed below the plot.
-   ``make plots`` at commit db60d94 (settle), extracted hurpi_core with the schematic hurpi_driver. Script:
+   ``make plots`` at commit ae97d52 (settle), capacitance-only extraction of hurpi_core with the schematic hurpi_driver. Script:
    tools/plot_settling.py.
 
 Supply current
@@ -205,7 +205,7 @@ Figure                                                Value  Unit
 Supply current in transmit                            0.333  uA
 Supply current in receive                             0.114  uA
 Supply current in isolate                             0.114  uA
-Supply current in transmit with 14 dBm at TX          0.348  uA
+Supply current in transmit with 14 dBm at TX          0.347  uA
 Charge drawn by one entry into transmit               0.41   nC
 ====================================================  =====  ====
 
@@ -263,7 +263,7 @@ inductor Q, Ron, the bias networks, Coff with the kit's body resistors and the e
 a run of its own, and checks the budget's network and a fitted Pi network against the sp testbenches. At
 ss_hot, the corner of the highest loss, the inductors take about 1.39 dB of the transmit loss. The budget
 runs on the capacitance-only extraction, so it leaves out the metal's resistance. Its metal line comes from
-the resistance extraction and is 0.14 to 0.19 dB of transmit loss and 7 to 8 dB of isolation over the corners,
+the resistance extraction and is 0.14 to 0.19 dB of transmit loss and 6 to 8 dB of isolation over the corners,
 most of it in the resistance at the fingers' terminals (doc/notes/finger-terminal-resistance.md).
 
 Logic view
@@ -380,4 +380,3 @@ are open or bounded:
   has been simulated (DR-40).
 - The electrical, budget, model and current tables come from the CI run of 3fe7529. The plots come from
   ``make plots`` and the ratings from ``make ratings``, each at the commit that its caption or run line names.
-  The ratings were made on an earlier drawing of the core.

@@ -115,7 +115,7 @@ The supply current is within its row but above 0.1 uA, because the TX gate-level
 every mode (doc/notes/en-drop-gate-oxide.md). The three planted faults of the switch were caught. The crossings
 of the ranges outside CI are in doc/crossings.rst, from an earlier drawing of the core.
 
-Both configurations ended SIGNOFF PASS. The run took RUNTIME s on two cores. A `.ci/run` of commit 7ae0ca5,
+Both configurations ended SIGNOFF PASS. The run took 1988 s on two cores. A `.ci/run` of commit 7ae0ca5,
 which differs from 3fe7529 in figure names, comments and documents, took 1018 s on 8 cores, also ended SIGNOFF
 PASS for both and gave the same figures.
 
