@@ -66,4 +66,6 @@ MIMs were sized with, so its totals are not comparable, only its body-resistor l
 Against the plan's budget at ss_hot (architecture, Network and loss budget), which set 1.56 dB for the
 inductors, the idle arm and Ron, 0.09 dB for the bias networks and 0.10 dB for Coff with the body
 resistors, the tables give the inductor Q and Ron lines, the bias networks and Coff with the body resistors
-of the extracted core.
+of the extracted core. The plan also set 0.10 dB
+for MIM series resistance and extracted wiring, and the metal line reads 0.14 to 0.19 dB over the corners
+(0.19 dB at ss_hot), which the stretch row tx_metal_line of signoff/hurpi_core.toml prints as unmet.

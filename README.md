@@ -117,7 +117,9 @@ of the ranges outside CI are in doc/crossings.rst, from an earlier drawing of th
 
 Both configurations ended SIGNOFF PASS. The run took 1988 s on two cores. A `.ci/run` of commit 7ae0ca5,
 which differs from 3fe7529 in figure names, comments and documents, took 1018 s on 8 cores, also ended SIGNOFF
-PASS for both and gave the same figures.
+PASS for both and gave the same figures. The commits after 3fe7529 change documents, the generated tables and
+plots, and the schematic branch of the budget testbench, which only `make budget` runs
+(doc/notes/budget-schematic-seed.md).
 
 ## Use
 
