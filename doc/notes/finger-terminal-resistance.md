@@ -28,7 +28,8 @@ of 25 fingers of 12.8 um and of 100 fingers of 3.2 um read 47.7 and 48.0 dB isol
 
 ## Fix
 
-Not fixed. The binding rows hold with margin on the resistance extraction (worst 1.80 dB TX loss, 1.60 dB RX
+Not fixed after two recorded attempts, the finger lengths above, which are the drawing's only knob that
+leaves the units' off capacitance in place. The binding rows hold with margin on the resistance extraction (worst 1.80 dB TX loss, 1.60 dB RX
 loss, 44.6 dB isolation). A second contact column per strip would halve the contacts' share, but it widens every
 source and drain strip from 0.33 um to about 0.62 um, and the TX unit's off-capacitance window leaves no room
 for that without resizing the arms. The unit rows stay stretch rows with their figures.
