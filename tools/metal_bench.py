@@ -16,23 +16,19 @@ from hurpi import figures as bench_figures, netres, rf, touchstone  # noqa: E402
 
 SHORT = "1e-4"
 RESISTOR = re.compile(r"^(R\S*)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$")
-TRANSISTOR = re.compile(r"^X\S*\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8\b", re.IGNORECASE)
+CELL = "hurpi_core"
 
 
 def shorted(netlist, finger_lumps_only):
     """The netlist with its parasitic resistors shorted: every one, or only those that end on a transistor's
     terminal point. Magic's reduced network holds there each finger's contacts and diffusion, with whatever
     of its strap the reduction folded in."""
-    points = set()
-    for line in netlist.splitlines():
-        match = TRANSISTOR.match(line)
-        if match:
-            points.update(match.groups())
+    points = netres.finger_points(netres.read_netlist(netlist, CELL))
     lines, count = [], 0
     for line in netlist.splitlines():
         match = RESISTOR.match(line)
         if match and netres.number(match.group(4)) <= netres.OPEN_OHMS:
-            if not finger_lumps_only or points & {match.group(2), match.group(3)}:
+            if not finger_lumps_only or points & {match.group(2).lower(), match.group(3).lower()}:
                 line = f"{match.group(1)} {match.group(2)} {match.group(3)} {SHORT}{match.group(5)}"
                 count += 1
         lines.append(line)

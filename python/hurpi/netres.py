@@ -127,9 +127,14 @@ def without_finger_lumps(netlist):
     Magic's reduced network holds a finger's contacts and diffusion there, with whatever of its strap the
     reduction folded in, so what remains is the wiring up to the fingers.
     """
-    points = {terminal.node for terminal in netlist.terminals if "fet_" in terminal.model.lower()}
+    points = finger_points(netlist)
     shorted = [(a, b, SHORT_OHMS if points & {a, b} and ohms <= OPEN_OHMS else ohms) for a, b, ohms in netlist.resistors]
     return Netlist(netlist.ports, shorted, netlist.terminals)
+
+
+def finger_points(netlist):
+    """The terminal points of every transistor's drain and source."""
+    return {terminal.node for terminal in netlist.terminals if "fet_" in terminal.model.lower()}
 
 
 def resistances(netlist, pin, open_ohms=OPEN_OHMS, keep=None):
