@@ -119,7 +119,10 @@ Both configurations ended SIGNOFF PASS. The run took 1988 s on two cores. A `.ci
 which differs from 3fe7529 in figure names, comments and documents, took 1018 s on 8 cores, also ended SIGNOFF
 PASS for both and gave the same figures. The commits after 3fe7529 change documents, the generated tables and
 plots, and the schematic branch of the budget testbench, which only `make budget` runs
-(doc/notes/budget-schematic-seed.md).
+(doc/notes/budget-schematic-seed.md). A `.ci/run` of commit e83ec92 on 8 cores, after the
+metal testbench took its finger terminals from the shared netlist reader, took 1029 s, ended SIGNOFF PASS for
+both and gave every row the same value to the digits printed here (the drawn TX unit's on resistance moved by
+0.0001 ohm).
 
 ## Use
 
