@@ -1,5 +1,5 @@
 hurpi function: modes through the pins
-.include $ROOT/cells/hurpi.spice
+.include $ROOT/cells/hurpi_switch.spice
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
@@ -17,7 +17,7 @@ ven en_in 0 pwl(0 0 700n 0 701n {vdd} 2800n {vdd} 2801n 0)
 vtx_en tx_en_in 0 pwl(0 {vdd} 1400n {vdd} 1401n 0 2100n 0 2101n {vdd})
 xbuf_en en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
 xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
-xdut ant tx rx tx_en en vdd 0 hurpi
+xdut ant tx rx tx_en en vdd 0 hurpi_switch
 
 * power amplifier bursts at 500 ns into each mode
 vpa_env pa_env 0 pwl(0 0

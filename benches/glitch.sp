@@ -1,5 +1,5 @@
 hurpi glitch: tx_en glitches and an en drop while transmitting 14 dbm
-.include $ROOT/cells/hurpi.spice
+.include $ROOT/cells/hurpi_switch.spice
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
@@ -22,7 +22,7 @@ vtx_en tx_en_in 0 pwl(0 {vdd}
 + 700n {vdd} 700.1n {low} 720n {low} 720.1n {vdd})
 xbuf_en en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
 xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
-xdut ant tx rx tx_en en vdd 0 hurpi
+xdut ant tx rx tx_en en vdd 0 hurpi_switch
 
 vpa_env pa_env 0 pwl(0 0 5n {source})
 bpa pa 0 v = v(pa_env)*sin(2*pi*tone*time)

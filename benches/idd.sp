@@ -1,5 +1,5 @@
 hurpi idd: static supply current in each mode, charge per entry into transmit, current at 14 dbm
-.include $ROOT/cells/hurpi.spice
+.include $ROOT/cells/hurpi_switch.spice
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
@@ -20,7 +20,7 @@ vedge edge 0 pwl(0 0 100n 0 101n 1)
 btx_en tx_en_in 0 v = v(vlogic)*(v(start) + v(entry)*v(edge))
 xbuf_en en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
 xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
-xdut ant tx rx tx_en en vdd 0 hurpi
+xdut ant tx rx tx_en en vdd 0 hurpi_switch
 
 * power amplifier, off until the 14 dbm runs, with a 5 ns ramp at the start or at 1.1 us
 vramp ramp 0 pwl(0 0 5n 1)

@@ -1,5 +1,5 @@
 hurpi island: tx island charge from receive into transmit
-.include $ROOT/cells/hurpi.spice
+.include $ROOT/cells/hurpi_switch.spice
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
@@ -16,7 +16,7 @@ vedge edge 0 pwl(0 0 100n 0 101n 1)
 btx_en tx_en_in 0 v = v(vlogic)*max(v(hold), v(edge))
 xbuf_en en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
 xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
-xdut ant tx rx tx_en en vdd 0 hurpi
+xdut ant tx rx tx_en en vdd 0 hurpi_switch
 
 * quiet ports
 rpa tx_out 0 50

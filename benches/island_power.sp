@@ -1,5 +1,5 @@
 hurpi island power: 14 dbm applied once the islands are ready after receive
-.include $ROOT/cells/hurpi.spice
+.include $ROOT/cells/hurpi_switch.spice
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
@@ -21,7 +21,7 @@ vedge edge 0 pwl(0 0 100n 0 101n 1)
 btx_en tx_en_in 0 v = v(vlogic)*max(v(hold), v(edge))
 xbuf_en en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
 xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
-xdut ant tx rx tx_en en vdd 0 hurpi
+xdut ant tx rx tx_en en vdd 0 hurpi_switch
 
 vpa_env pa_env 0 pwl(0 0 {start} 0 {start + 5n} {level*source})
 bpa pa 0 v = v(pa_env)*sin(2*pi*tone*time)

@@ -1,5 +1,5 @@
 hurpi p1db: transmit compression, swept power
-.include $ROOT/cells/hurpi.spice
+.include $ROOT/cells/hurpi_switch.spice
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
@@ -16,7 +16,7 @@ ven en_in 0 {vdd}
 vtx_en tx_en_in 0 {vdd}
 xbuf_en en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
 xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
-xdut ant tx rx tx_en en vdd 0 hurpi
+xdut ant tx rx tx_en en vdd 0 hurpi_switch
 
 * power amplifier steps, antenna, lna
 .include $ROOT/benches/p1db_steps.inc

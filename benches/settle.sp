@@ -1,5 +1,5 @@
 hurpi settle: selected path after tx_en edges, against runs held in the target mode
-.include $ROOT/cells/hurpi.spice
+.include $ROOT/cells/hurpi_switch.spice
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
@@ -19,7 +19,7 @@ vswitching switching 0 1
 vedge edge 0 pwl(0 0 50n 0 51n 1)
 btx_en tx_en_in 0 v = v(vlogic)*abs(v(direction) - (1 - v(switching)*(1 - v(edge))))
 xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
-xdut ant tx rx tx_en en vdd 0 hurpi
+xdut ant tx rx tx_en en vdd 0 hurpi_switch
 
 * 0 dbm tones with a 5 ns ramp
 vramp ramp 0 pwl(0 0 5n 1)

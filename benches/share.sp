@@ -1,5 +1,5 @@
 hurpi share: stack swing share at 12 dbm in transmit
-.include $ROOT/cells/hurpi.spice
+.include $ROOT/cells/hurpi_switch.spice
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wires.spice
 .include $ROOT/benches/transmit_nodeset.inc
@@ -17,7 +17,7 @@ ven en_in 0 {vdd}
 vtx_en tx_en_in 0 {vdd}
 xbuf_en en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
 xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
-xdut ant tx rx tx_en en vdd 0 hurpi
+xdut ant tx rx tx_en en vdd 0 hurpi_switch
 
 vpa_env pa_env 0 pwl(0 0 5n {source})
 bpa pa 0 v = v(pa_env)*sin(2*pi*tone*time)

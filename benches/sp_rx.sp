@@ -1,12 +1,12 @@
 hurpi sp_rx: s-parameters in receive mode
-.include $ROOT/cells/hurpi.spice
+.include $ROOT/cells/hurpi_switch.spice
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * switch, ports 1 ant, 2 tx, 3 rx
-xdut ant tx rx tx_en en vdd 0 hurpi
+xdut ant tx rx tx_en en vdd 0 hurpi_switch
 vant ant 0 dc 0 ac 1 portnum 1 z0 50
 vtx tx 0 dc 0 ac 1 portnum 2 z0 50
 vrx rx 0 dc 0 ac 1 portnum 3 z0 50

@@ -1,5 +1,5 @@
 hurpi sp_tx_package: s-parameters in transmit mode, chip ground 0.5 nh from the antenna's ground
-.include $ROOT/cells/hurpi.spice
+.include $ROOT/cells/hurpi_switch.spice
 .include $ROOT/cells/hurpi_inductor.spice
 .include $ROOT/cells/hurpi_wells.spice
 .include $ROOT/cells/hurpi_wires.spice
@@ -10,7 +10,7 @@ hurpi sp_tx_package: s-parameters in transmit mode, chip ground 0.5 nh from the 
 lpackage vss 0 0.5n
 
 * switch, ports 1 ant, 2 tx, 3 rx. the pa and the lna are referenced to the chip's vss
-xdut ant tx rx tx_en en vdd vss hurpi
+xdut ant tx rx tx_en en vdd vss hurpi_switch
 vant ant 0 dc 0 ac 1 portnum 1 z0 50
 vtx tx vss dc 0 ac 1 portnum 2 z0 50
 vrx rx vss dc 0 ac 1 portnum 3 z0 50

@@ -95,7 +95,7 @@ cpa tx_out tx 20p"""
     return f"""hurpi current: {mode} mode, rf current of the core's shunt units and node capacitors
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/hurpi.spice
+.include {ROOT}/cells/hurpi_switch.spice
 .include {ROOT}/cells/hurpi_inductor.spice
 .include {ROOT}/cells/hurpi_wells.spice
 .include {ROOT}/cells/hurpi_wires.spice
@@ -109,7 +109,7 @@ ven en_in 0 {{vdd}}
 vtx_en tx_en_in 0 {"{vdd}" if transmit else "0"}
 xbuf_en en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
 xbuf_tx_en tx_en_in 0 0 vlogic vlogic tx_en sky130_fd_sc_hd__buf_2
-xdut ant tx rx tx_en en vdd 0 hurpi
+xdut ant tx rx tx_en en vdd 0 hurpi_switch
 
 * source at {"tx" if transmit else "ant"}, {" then ".join(f"{level} dbm" for level in LEVELS_DBM)} available
 venvelope envelope 0 pwl({envelope()})

@@ -237,8 +237,8 @@ def switch_deck(bench, header, netlist, model=None):
     if model is not None:
         nodeset = f".include {ROOT}/benches/transmit_nodeset.inc\n"
         transmit = nodeset in rest
-        substitutions = [(f".include {ROOT}/cells/hurpi.spice\n", f".include {ROOT}/cells/hurpi_model.spice\n"),
-                         ("xdut ant tx rx tx_en en vdd 0 hurpi\n", f"xdut ant tx rx tx_en en vdd 0 hurpi_model {model}\n")]
+        substitutions = [(f".include {ROOT}/cells/hurpi_switch.spice\n", f".include {ROOT}/cells/hurpi_model.spice\n"),
+                         ("xdut ant tx rx tx_en en vdd 0 hurpi_switch\n", f"xdut ant tx rx tx_en en vdd 0 hurpi_model {model}\n")]
         for old, new in substitutions:
             if rest.count(old) != 1:
                 raise BenchError(f"benches/{bench} does not hold exactly one {old.strip()!r}")

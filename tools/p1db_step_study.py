@@ -25,7 +25,7 @@ LEVELS = [("island_d1", "xdut.xcore.xs_t1a_d1"), ("island_mid", "xdut.xcore.xs_t
           ("gate1", "xdut.xcore.xs_t1a_gate1"), ("well", "xdut.t1a_well")]
 # the deck's own includes, copied once so that every run of the study reads the same files
 FROZEN = [ROOT / "cells" / f"{name}.spice" for name in
-          ("hurpi", "hurpi_inductor", "hurpi_wells", "hurpi_wires")] + [ROOT / "benches" / "lna.inc"]
+          ("hurpi_switch", "hurpi_inductor", "hurpi_wells", "hurpi_wires")] + [ROOT / "benches" / "lna.inc"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
 
 

@@ -172,9 +172,9 @@ INDUCTOR_LINE = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+hurpi_inductor\s+l=([0-9.]+
 
 
 def top_inductors(cells=CELLS):
-    """The four inductors of hurpi, in H, keyed by their core nodes (tx and rx are the core's txp and rxp)."""
+    """The four inductors of hurpi_switch, in H, keyed by their core nodes (tx and rx are the core's txp and rxp)."""
     try:
-        top = (cells / "hurpi.spice").read_text()
+        top = (cells / "hurpi_switch.spice").read_text()
     except OSError as error:
         raise BudgetError(f"cannot read the netlist: {error}") from None
     rename = {"tx": "txp", "rx": "rxp"}

@@ -1,4 +1,4 @@
-.subckt hurpi ant tx rx tx_en en vdd vss
+.subckt hurpi_switch ant tx rx tx_en en vdd vss
 
 * mode driver
 xdriver en tx_en gtx btx grx vdd vss hurpi_driver
@@ -18,4 +18,4 @@ xlr2 rxm rx hurpi_inductor l=2.0n
 
 * driver wire loads, the core's wiring comes from its extraction
 xwires en tx_en gtx btx grx vss hurpi_wires
-.ends hurpi
+.ends hurpi_switch
