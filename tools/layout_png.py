@@ -1,11 +1,12 @@
-# run as klayout -zz -r tools/layout_png.py, after make gds
+# run as klayout -zz -rd cell=NAME -r tools/layout_png.py, after the cell's gds is drawn
 import os
 
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "hurpi_core.gds")
-PNG = os.path.join(ROOT, "doc", "hurpi_core_layout.png")
+CELL = globals().get("cell", "hurpi_core")
+GDS = os.path.join(ROOT, "build", "gds", f"{CELL}.gds")
+PNG = os.path.join(ROOT, "doc", f"{CELL}_layout.png")
 
 # layer, fill colour, drawn on top in this order
 LAYERS = [
@@ -30,5 +31,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(PNG, 1400, 420)
+box = view.active_cellview().cell.dbbox()
+view.save_image(PNG, 1400, max(300, min(1000, round(1400 * box.height() / box.width()))))
 print(f"generated {PNG}")

@@ -1,5 +1,6 @@
 hurpi_driver break-before-make transient
 .include $ROOT/cells/hurpi_driver.spice
+.include $ROOT/cells/hurpi_wires.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * tx_hold=1 holds transmit from the operating point
@@ -17,12 +18,8 @@ xtx_buffer tx_source 0 0 vdd_buffer vdd_buffer tx_en sky130_fd_sc_hd__buf_2
 
 xdut en tx_en gtx btx grx vdd_drive 0 hurpi_driver
 
-* wire load on every pin
-cwire_en en 0 100f
-cwire_tx tx_en 0 100f
-cwire_gtx gtx 0 100f
-cwire_btx btx 0 100f
-cwire_grx grx 0 100f
+* the macro's wiring on every pin
+xwires en tx_en gtx btx grx 0 hurpi_wires
 
 * tx shunt gates and discharge switches
 rtx_gate1 gtx tx_gate1 22k
@@ -101,6 +98,11 @@ let gap_tx_to_rx_ns = 1e9*(to_rx_release-to_rx_isolate)
 echo "gap_tx_to_rx_ns = $&gap_tx_to_rx_ns"
 let gap_rx_to_tx_ns = 1e9*(to_tx_release-to_tx_isolate)
 echo "gap_rx_to_tx_ns = $&gap_rx_to_tx_ns"
+let bbm_gap_ns = gap_tx_to_rx_ns
+if gap_rx_to_tx_ns lt bbm_gap_ns
+  let bbm_gap_ns = gap_rx_to_tx_ns
+end
+echo "bbm_gap_ns = $&bbm_gap_ns"
 let release_rx_ns = 1e9*(to_rx_release-to_rx_request)
 echo "release_rx_ns = $&release_rx_ns"
 let release_tx_ns = 1e9*(to_tx_release-to_tx_request)
