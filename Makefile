@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models osdi gds core units logic flow permit venv clean
+.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models osdi gds driver core units logic flow permit venv clean
 
 all: table
 
@@ -31,7 +31,7 @@ benches: generated models osdi core
 table: benches
 	$(PYTHON) tools/results_table.py $(BENCHES) > doc/results_tt.md
 
-test: generated models osdi core units pytest signoff
+test: generated models osdi core units driver pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -51,6 +51,9 @@ generated: venv
 
 gds: venv
 	$(PYTHON) tools/layout_core.py
+
+driver: venv
+	$(PYTHON) tools/layout_driver.py
 
 # capacitance only for the whole switch's transients, resistance and capacitance for the core's own rows
 core: gds models
