@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models osdi gds driver core units logic flow permit venv clean
+.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models osdi gds driver macro wires core units logic flow permit venv clean
 
 all: table
 
@@ -31,7 +31,7 @@ benches: generated models osdi core
 table: benches
 	$(PYTHON) tools/results_table.py $(BENCHES) > doc/results_tt.md
 
-test: generated models osdi core units driver pytest signoff
+test: generated models osdi core units driver macro wires pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -54,6 +54,17 @@ gds: venv
 
 driver: venv
 	$(PYTHON) tools/layout_driver.py
+
+# the macro's top cell and its lef abstract, written by magic from the gds
+macro: venv
+	$(PYTHON) tools/layout_macro.py build/gds/hurpi.gds --lef build/lef/hurpi.lef
+
+# the top cell's own wiring on the driver's nets, from the extractions, against the committed cells/hurpi_wires.spice
+wires: macro driver core
+	signoff extract signoff/hurpi_macro.toml hurpi --to build/magic/macro
+	signoff extract signoff/hurpi_driver.toml hurpi_driver --to build/magic/driver
+	$(PYTHON) tools/macro_wires.py build/magic/macro/hurpi.spice build/magic/rc/hurpi_core.spice build/magic/driver/hurpi_driver.spice
+	git diff --exit-code -- cells/hurpi_wires.spice
 
 # capacitance only for the whole switch's transients, resistance and capacitance for the core's own rows
 core: gds models
@@ -80,8 +91,9 @@ crossings: generated models osdi core
 budget: generated models osdi core
 	signoff sim $(CONFIG) budget --corner tt,ss_hot --schematic -j 2 --out build/budget_schematic
 
-picture: gds
-	klayout -zz -r tools/layout_png.py
+picture: gds macro
+	klayout -zz -rd cell=hurpi_core -r tools/layout_png.py
+	klayout -zz -rd cell=hurpi -r tools/layout_png.py
 
 # logic view: icarus testbench, and the stock openroad flow into build/flow
 logic: venv

@@ -1,11 +1,10 @@
+* written by tools/macro_wires.py from Magic's extractions build/magic/macro/hurpi.spice (top cell), build/magic/rc/hurpi_core.spice (core) and build/magic/driver/hurpi_driver.spice (driver), do not edit
 .subckt hurpi_wires en tx_en gtx btx grx vss
 
-* pins to the driver
-c_en en vss 50f
-c_tx_en tx_en vss 50f
-
-* driver to core runs
-c_gtx gtx vss 100f
-c_btx btx vss 100f
-c_grx grx vss 100f
+* the top cell's own wiring, its total on each net less the core's and the driver's, lumped to vss
+c_en en vss 0.00f
+c_tx_en tx_en vss 0.00f
+c_gtx gtx vss 12.56f
+c_btx btx vss 39.73f
+c_grx grx vss 47.43f
 .ends hurpi_wires
