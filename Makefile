@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models osdi gds driver macro wires core units logic flow permit venv clean
+.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models osdi gds driver macro wires pins core units logic flow permit venv clean
 
 all: table
 
@@ -31,7 +31,7 @@ benches: generated models osdi core
 table: benches
 	$(PYTHON) tools/results_table.py $(BENCHES) > doc/results_tt.md
 
-test: generated models osdi core units driver macro wires pytest signoff
+test: generated models osdi core units driver macro wires pins pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -65,6 +65,11 @@ wires: macro driver core
 	signoff extract signoff/hurpi_driver.toml hurpi_driver --to build/magic/driver
 	$(PYTHON) tools/macro_wires.py build/magic/macro/hurpi.spice build/magic/rc/hurpi_core.spice build/magic/driver/hurpi_driver.spice
 	git diff --exit-code -- cells/hurpi_wires.spice
+
+# the datasheet's pin table from the lef, against the committed doc/macro_pins.rst
+pins: macro
+	$(PYTHON) tools/macro_pins.py build/lef/hurpi.lef
+	git diff --exit-code -- doc/macro_pins.rst
 
 # capacitance only for the whole switch's transients, resistance and capacitance for the core's own rows
 core: gds models
