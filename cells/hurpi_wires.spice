@@ -4,7 +4,7 @@
 * the top cell's own wiring, its total on each net less the core's and the driver's, lumped to vss
 c_en en vss 0.00f
 c_tx_en tx_en vss 0.00f
-c_gtx gtx vss 12.56f
-c_btx btx vss 39.73f
-c_grx grx vss 47.43f
+c_gtx gtx vss 21.61f
+c_btx btx vss 53.28f
+c_grx grx vss 65.13f
 .ends hurpi_wires

@@ -8,11 +8,14 @@ from layout_devices import mos, place, tap
 
 # one segment length per divider, so that its ratio holds whatever the sheet resistance
 GATE_SEGMENT = 160.0  # 480 = 3 x 160, 15520 = 97 x 160
-HOLD_SEGMENT = 125.0  # 3000 = 24 x 125, 4000 = 32 x 125
+HOLD_SEGMENT = 200.0  # 3000 = 15 x 200, 4000 = 20 x 200
 THIN_PITCH = 0.6  # set by metal 2, a head's via stack to the next row's head
 WIDE_PITCH = 1.1
 # interleaved resistors are offset by this much, so that each has head columns and jumpers of its own
 STAGGER = 2.6
+# the gate level divider is folded into two arrays of 50 rows side by side, joined through the channel
+GATE_ROWS = 50
+ARRAY_GAP = 3.5
 
 LINE = 0.4
 VIA = 0.45
@@ -24,7 +27,7 @@ LEVEL_M1, LEVEL_M2, LEVEL_M3 = 1, 2, 3
 
 PIN_NETS = ["gate_top", "gate_strong", "gate_strong_b", "island_ground", "strong", "strong_b", "vdd", "vss"]
 INNER_NETS = ["gate_strong_top", "gate_strong_bottom", "hold_top", "upper", "strong_top", "center", "lower",
-              "strong_bottom", "btx"]
+              "strong_bottom", "btx", "gate_upper_join", "gate_lower_join"]
 
 # name, kind, finger w, l, nf, lvt, well, d, g, s
 DEVICES = [
@@ -50,11 +53,12 @@ class Wiring:
 
     def __init__(self, cell, base):
         self.cell = cell
-        order = []
-        for k, net in enumerate(INNER_NETS):
-            order.append(net)
-            if k < len(PIN_NETS):
-                order.append(PIN_NETS[k])
+        # pins on every other one of the upper tracks, so that their pads clear each other and sit above the
+        # logic block's facing pads, whose joins across the gap would otherwise cross
+        extra = len(INNER_NETS) - len(PIN_NETS)
+        order = INNER_NETS[:extra]
+        for inner, pin in zip(INNER_NETS[extra:], PIN_NETS):
+            order += [inner, pin]
         self.track = {net: snap(base + k * TRACK_PITCH) for k, net in enumerate(order)}
         self.top = self.track[order[-1]]
         self.reach = {net: [VIA / 2] if net in PIN_NETS else [] for net in order}
@@ -126,6 +130,18 @@ def stub(cell, wiring, net, end, column):
     wiring.drop(net, column, y, LEVEL_M2)
 
 
+def rise(cell, wiring, ends, nets, x, span):
+    """Both ends of each interleaved resistor up to the channel. When both are on one side, the first end
+    leaves the array outwards, the lower resistor's to the left and the upper's to the right."""
+    for name, (first, last) in ends.items():
+        first_net, last_net = nets[name]
+        if first[0] == last[0]:
+            stub(cell, wiring, first_net, first, snap(x - 1.5) if name == "lower" else snap(x + span + 1.5))
+        else:
+            wiring.drop(first_net, centre(first[1]), first[2], LEVEL_M2)
+        wiring.drop(last_net, centre(last[1]), last[2], LEVEL_M2)
+
+
 def device_row(cell, wiring, x, y):
     """Devices side by side on one diffusion baseline, grouped by well, with the taps along the top."""
     tap_y = snap(y + max(d[2] for d in DEVICES) + 1.3)
@@ -178,41 +194,44 @@ def device_row(cell, wiring, x, y):
 def strings_block():
     cell = gdstk.Cell("hurpi_driver_strings")
     left = 5.0
+    y0 = 1.0
+    span = GATE_SEGMENT + 4.16 + STAGGER
 
-    # gate level divider, upper segments spread through the lower ones
-    gate_rows = ["lower"] * 100
-    for k in (16, 49, 83):
-        gate_rows[k] = "upper"
-    gate_ends, top = interleaved(cell, left, 1.0, 0.35, THIN_PITCH, gate_rows,
-                                 {"lower": GATE_SEGMENT, "upper": GATE_SEGMENT}, {"lower": 0.0, "upper": STAGGER},
-                                 {"lower": 0, "upper": 1})
+    # gate level divider in two arrays, upper segments spread through the lower ones
+    gate_ends = []
+    gate_top = y0
+    for column, upper_rows in enumerate(((12, 37), (25,))):
+        rows = ["upper" if k in upper_rows else "lower" for k in range(GATE_ROWS)]
+        ends, top = interleaved(cell, left + column * (span + ARRAY_GAP), y0, 0.35, THIN_PITCH, rows,
+                                {"lower": GATE_SEGMENT, "upper": GATE_SEGMENT}, {"lower": 0.0, "upper": STAGGER},
+                                {"lower": 0, "upper": 1})
+        gate_ends.append(ends)
+        gate_top = max(gate_top, top)
 
-    # v_off hold string, in a 3:4 pattern
-    hold_x = left + 7.0
-    hold_rows = ["upper" if k % 7 in (1, 3, 5) else "lower" for k in range(56)]
-    hold_ends, top = interleaved(cell, hold_x, top + 1.9, 0.35, THIN_PITCH, hold_rows,
+    # v_off hold string beside them, in a 3:4 pattern
+    hold_x = snap(left + 2 * (span + ARRAY_GAP))
+    hold_rows = ["upper" if k % 7 in (1, 3, 5) else "lower" for k in range(35)]
+    hold_ends, top = interleaved(cell, hold_x, y0, 0.35, THIN_PITCH, hold_rows,
                                  {"lower": HOLD_SEGMENT, "upper": HOLD_SEGMENT}, {"lower": 0.0, "upper": STAGGER},
                                  {"lower": 0, "upper": 1})
 
-    # strong pairs
+    # strong pairs over the hold string
     strong_x = hold_x + 10.5
     strong_rows = ["gate_upper", "gate_lower", "gate_lower", "upper", "lower"]
     strong_ends, top = interleaved(cell, strong_x, top + 1.9, 0.69, WIDE_PITCH, strong_rows,
                                    {"gate_upper": 5.3, "gate_lower": 110.0, "upper": 6.5, "lower": 8.0},
                                    dict.fromkeys(strong_rows, 0.0), dict.fromkeys(strong_rows, 0))
+    top = max(top, gate_top)
 
     wiring = Wiring(cell, snap(top + 2.0))
 
     # resistor ends up to the channel
-    (lower_first, lower_last), (upper_first, upper_last) = gate_ends["lower"], gate_ends["upper"]
-    for net, end in (("gate_top", lower_first), ("vss", lower_last), ("vdd", upper_first), ("gate_top", upper_last)):
-        wiring.drop(net, centre(end[1]), end[2], LEVEL_M2)
-    # both ends of each hold resistor are on one side, so its first end goes out sideways
-    (lower_first, lower_last), (upper_first, upper_last) = hold_ends["lower"], hold_ends["upper"]
-    stub(cell, wiring, "lower", lower_first, snap(hold_x - 1.5))
-    wiring.drop("vss", centre(lower_last[1]), lower_last[2], LEVEL_M2)
-    stub(cell, wiring, "hold_top", upper_first, snap(upper_first[1][1] + 1.0))
-    wiring.drop("upper", centre(upper_last[1]), upper_last[2], LEVEL_M2)
+    nets = [{"lower": ("gate_top", "gate_lower_join"), "upper": ("vdd", "gate_upper_join")},
+            {"lower": ("gate_lower_join", "vss"), "upper": ("gate_upper_join", "gate_top")}]
+    for column, ends in enumerate(gate_ends):
+        rise(cell, wiring, ends, nets[column], left + column * (span + ARRAY_GAP), span)
+    rise(cell, wiring, hold_ends, {"lower": ("lower", "vss"), "upper": ("hold_top", "upper")}, hold_x,
+         HOLD_SEGMENT + 4.16 + STAGGER)
     nets = {"gate_upper": ("gate_strong_top", "gate_top"), "gate_lower": ("gate_top", "gate_strong_bottom"),
             "upper": ("strong_top", "upper"), "lower": ("lower", "strong_bottom")}
     column = strong_x - 1.5
