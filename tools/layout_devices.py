@@ -1,3 +1,5 @@
+import pathlib
+
 import gdstk
 
 from layout_core import (CUTS, DIFF, LI, LICON, M1, M2, M3, MCON, NPC, NSDM, NWELL, POLY, PSDM, RPM, TAP, VIA1,
@@ -142,5 +144,21 @@ def moved(pin, x, y, flip=False):
     return (snap(x0 + x), snap(y0 + y), snap(x1 + x), snap(y1 + y))
 
 
-__all__ = ["LVTN", "mos", "resistor_chain", "tap", "via1", "via2", "place", "moved", "label", "box", "cuts", "NWELL", "M1", "M2",
+def write_gds(cell, out, name):
+    """The cell and everything under it into one gds, refusing a cell name used twice: its size in um."""
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    cells = [cell, *cell.dependencies(True)]
+    names = [one.name for one in cells]
+    clashes = sorted({one for one in names if names.count(one) > 1})
+    if clashes:
+        raise SystemExit(f"{name}: cell names used twice: {', '.join(clashes)}")
+    library = gdstk.Library("hurpi", unit=1e-6, precision=1e-9)
+    library.add(*cells)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return x1 - x0, y1 - y0
+
+
+__all__ = ["LVTN", "mos", "resistor_chain", "tap", "via1", "via2", "place", "moved", "write_gds", "label", "box", "cuts", "NWELL", "M1", "M2",
            "M3", "VIA1", "VIA2"]

@@ -5,7 +5,7 @@ import sys
 import gdstk
 
 from layout_core import CUTS, M1, M2, M3, M5, NWELL, box, label, mim, snap, stack
-from layout_devices import mos, moved, place, resistor_chain, tap, via2
+from layout_devices import mos, moved, place, resistor_chain, tap, via2, write_gds
 from layout_strings import strings_block
 
 LENGTH = 0.18
@@ -415,13 +415,9 @@ def driver():
 
 def main():
     out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/hurpi_driver.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    cell, pins = driver()
-    library = gdstk.Library("hurpi", unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(out)
-    x0, y0, x1, y1 = pins["bbox"]
-    print(f"layout_driver: wrote {out}, {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    cell, _pins = driver()
+    width, height = write_gds(cell, out, "layout_driver")
+    print(f"layout_driver: wrote {out}, {width:.1f} x {height:.1f} um, {width * height:.0f} um2")
 
 
 if __name__ == "__main__":

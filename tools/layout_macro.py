@@ -8,6 +8,7 @@ import gdstk
 import layout_core
 import layout_driver
 from layout_core import CUTS, M3, M4, M5, RAILS, box, cuts, label, snap
+from layout_devices import write_gds
 
 PINS = ("ant", "txm", "txp", "rxm", "rxp", "en", "tx_en", "vdd", "vss")
 
@@ -173,18 +174,8 @@ def main(argv=None):
     parser.add_argument("--lef", type=pathlib.Path, help="write the abstract here from the written gds")
     args = parser.parse_args(argv)
     out = args.gds
-    out.parent.mkdir(parents=True, exist_ok=True)
-    top = macro()
-    cells = [top, *top.dependencies(True)]
-    names = [cell.name for cell in cells]
-    clashes = sorted({name for name in names if names.count(name) > 1})
-    if clashes:
-        raise SystemExit(f"layout_macro: cell names used twice: {', '.join(clashes)}")
-    library = gdstk.Library("hurpi", unit=1e-6, precision=1e-9)
-    library.add(*cells)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"layout_macro: {out}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0) * 1e-6:.4f} mm2")
+    width, height = write_gds(macro(), out, "layout_macro")
+    print(f"layout_macro: {out}: {width:.2f} x {height:.2f} um, {width * height * 1e-6:.4f} mm2")
     if args.lef:
         write_lef(out, args.lef)
         print(f"layout_macro: {args.lef}")

@@ -4,7 +4,7 @@ import sys
 import gdstk
 
 from layout_core import M1, M2, M3, NPC, NWELL, PSDM, RPM, box, label, resistor, snap, stack
-from layout_devices import mos, place, tap
+from layout_devices import mos, place, tap, write_gds
 
 # one segment length per divider, so that its ratio holds whatever the sheet resistance
 GATE_SEGMENT = 160.0  # 480 = 3 x 160, 15520 = 97 x 160
@@ -263,17 +263,13 @@ def strings_block():
 
 def main():
     out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/hurpi_driver_strings.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("hurpi", unit=1e-6, precision=1e-9)
     cell, pins = strings_block()
     for name, shape in pins.items():
         if name != "bbox":
             layer, x0, y0, x1, y1 = shape
             label(cell, name.removesuffix("_left"), layer, (x0 + x1) / 2, (y0 + y1) / 2)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(out)
-    x0, y0, x1, y1 = pins["bbox"]
-    print(f"layout_strings: wrote {out}, {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    width, height = write_gds(cell, out, "layout_strings")
+    print(f"layout_strings: wrote {out}, {width:.1f} x {height:.1f} um, {width * height:.0f} um2")
 
 
 if __name__ == "__main__":
