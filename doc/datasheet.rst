@@ -223,13 +223,29 @@ change and glitch cases, the kit junction cards and the drawn core alone with id
 
 The rows of the layout configuration judge the drawn core on its resistance-and-capacitance extraction at every
 corner: the core alone with ideal 50 ohm ports and mode levels, the same with 0.5 nH between the chip's VSS and
-the antenna's ground, and the whole switch's sp testbenches with the driver's schematic. The stretch rows print
+the antenna's ground, and the whole switch's sp testbenches with the driver's schematic in the metal testbench. The stretch rows print
 each drawn unit's on resistance beside its schematic channel, the metal line of the TX loss, and the largest DC
 resistance from each pin to a shunt or capacitor terminal against the metal budget of 0.1 ohm.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin core
    :end-before: .. end core
+
+The driver's own configuration runs the drawn driver alone on its capacitance-only extraction, with the core's
+gates and islands as lumped loads and the top cell's wiring from hurpi_wires, through isolate, transmit,
+receive, a 20 ns TX_EN glitch and isolate (benches/blocks/driver_tran.sp).
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin driver
+   :end-before: .. end driver
+
+The macro's own configuration runs the whole drawn macro, core and driver under the top cell, on its
+resistance-and-capacitance extraction with the four lumped inductors, ideal 50 ohm ports and EN and TX_EN from
+ideal sources (benches/macro_tx.sp).
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin macro
+   :end-before: .. end macro
 
 Model parameters and accuracy
 -----------------------------
@@ -303,45 +319,52 @@ the electrical table.
 Layout
 ------
 
-hurpi_core contains the TX shunt units with their DC blocks and feed-forward MIMs, the RX shunt units, the node
-capacitors C_TXM and C_RXM, C_ANT, R_LINE and every bias resistor in 1186 x 263 um. The three TX units and the
-three RX units are identical instances, and the two devices of each TX stack are mirror images. The four
-inductors are placed off the core on the RF nets, and the driver is simulated from its schematic. Each TX
-device is drawn as 100 fingers of 6.8 um and each RX device as 50 fingers of 6.4 um. Every shunt's drain and
-source buses are stacked to metal 5 straight onto the RF plate above and the VSS band below, and the VSS bands
-lie over the bias and control rails, which run on metal 2 along the bottom of the core. The core, and each
-shunt unit drawn alone, pass DRC (KLayout and Magic), LVS and extraction in the CI run of 3fe7529.
+The macro's top cell, hurpi, holds the drawn core hurpi_core and the drawn mode driver hurpi_driver. The
+driver lies below the core, centred under the points where its outputs reach the core's rails. The four
+inductors are placed off the macro and connect at the RF pins. The macro's LEF abstract is written from its GDS
+by Magic (``make macro``, build/lef/hurpi.lef), and its pins are listed below from that abstract.
 
-.. figure:: hurpi_core_layout.png
+.. figure:: hurpi_layout.png
    :width: 100%
 
-   hurpi_core as drawn by tools/layout_core.py, pictured by tools/layout_png.py (``make picture``).
+   hurpi as drawn by tools/layout_macro.py, with hurpi_core above and hurpi_driver below, pictured by
+   tools/layout_png.py (``make picture``).
 
-The pin labels of hurpi_core are placed as below, in um from the lower-left corner of the cell's bounding box.
-VSS is labelled once on each of its five pieces.
+.. include:: macro_pins.rst
 
-=====  ============================  ========  =========  =========
-Pin    Net of the switch             Layer     x (um)     y (um)
-=====  ============================  ========  =========  =========
-ANT    ANT                           metal 5   653.0      42.0
-TXM    L_T1 to L_T2                  metal 5   419.0      234.2
-TXP    TX                            metal 5   102.0      234.2
-RXM    L_R1 to L_R2                  metal 5   865.6      41.1
-RXP    RX                            metal 5   1047.3     41.1
-GTX    driver, TX gates              metal 2   10.0       16.0
-BTX    driver, TX islands            metal 2   10.0       19.0
-GRX    driver, RX gates              metal 2   708.2      16.0
-VDD    supply                        metal 2   8.0        13.0
-VSS    far TX stack                  metal 5   102.0      17.0
-VSS    near TX pair, C_TXM           metal 5   419.0      17.0
-VSS    antenna node, bias, ring      metal 5   652.8      17.0
-VSS    near RX pair, C_RXM           metal 5   865.6      14.0
-VSS    far RX unit                   metal 5   1047.3     14.0
-=====  ============================  ========  =========  =========
+The RF pins are the core's metal-5 plates, so each inductor and the antenna connect from above on metal 5 or
+through a bump on it. EN and TX_EN are metal-3 pins on the macro's bottom edge. VDD is a metal-5 pad over the
+core's substrate ring. VSS is the core's five metal-5 return pieces (Grounding). The driver's VSS joins the
+antenna's piece through the ring, so the macro keeps one substrate tie.
+
+hurpi_core contains the TX shunt units with their DC blocks and feed-forward MIMs, the RX shunt units, the node
+capacitors C_TXM and C_RXM, C_ANT, R_LINE and every bias resistor in 1186 x 263 um. The three TX units and the
+three RX units are identical instances, and the two devices of each TX stack are mirror images. Each TX device
+is drawn as 100 fingers of 6.8 um and each RX device as 50 fingers of 6.4 um. Every shunt's drain and source
+buses are stacked to metal 5 straight onto the RF plate above and the VSS band below, and the VSS bands lie over
+the bias and control rails, which run on metal 2 along the bottom of the core. Each control net leaves the core
+on one of its bias lines, extended below its rail, and crosses the ring on a metal-5 column to a metal-4 track
+above the driver.
+
+hurpi_driver is 802 x 82 um in two blocks joined across a gap of one metal-2 column a net. The logic block
+(tools/layout_driver.py) holds the gates and the six permits in two rows of single-finger transistors with a
+channel of metal-3 tracks between them, and each permit's resistor and MIM in a tile above the rows. The
+pfet of the TX output stage sits in an n-well of its own on the gate level. The string block
+(tools/layout_strings.py) holds the gate-level divider and the V_OFF string. Each divider is drawn as
+interleaved res_high_po segments of one width and one length (160 um for the gate level, 200 um for the hold
+string), so its ratio does not depend on the heads. The V_OFF string's diode and follower pairs stand side by
+side with common orientation, and the lower diode and the sink pfet each sit in an n-well of their own, tied to
+their bodies.
+
+The top cell's own wiring adds 21.6 fF to GTX, 53.3 fF to BTX and 65.1 fF to GRX, and nothing to EN and TX_EN,
+whose pins are the driver's pads. tools/macro_wires.py writes these figures into cells/hurpi_wires.spice from
+the extractions of the macro, the core and the driver (``make wires``), and every whole-switch testbench
+carries them.
 
 The core also carries a label on the body and well net of every shunt unit. These nets attach the well-junction
-model hurpi_wells in simulation, because Magic extracts no p-well to deep n-well junction, and connect to nothing
-outside the core.
+model hurpi_wells in the switch's testbenches, because Magic extracts no p-well to deep n-well junction, and
+connect to nothing outside the core. In the macro's own testbench they stay inside the macro, so its junctions
+are Magic's linear well capacitors. In transmit mode every junction is reverse-biased.
 
 Current in the RF paths
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -11,7 +11,9 @@ HEADER = "row,where,value,unit,netlist\n"
 
 
 def lay_out(root, hurpi_values, core_values=HEADER + "core_tx_insertion_loss,tt,1.5455,dB,layout\n"):
-    for name, text in (("hurpi", hurpi_values), ("hurpi_core", core_values)):
+    others = (("hurpi_driver", HEADER + "driver_tx_island_bias,tt,1.0154,V,layout\n"),
+              ("hurpi_macro", HEADER + "macro_tx_insertion_loss,tt,1.654,dB,layout\n"))
+    for name, text in (("hurpi", hurpi_values), ("hurpi_core", core_values)) + others:
         spec = root / name / "spec"
         spec.mkdir(parents=True)
         if text is not None:

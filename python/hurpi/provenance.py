@@ -29,8 +29,10 @@ def cells(run):
         if not line.startswith("*"):
             continue
         words = line[1:].strip()
-        if words.endswith(", extracted by the project"):
-            kinds[words.split(",")[0]] = "extracted"
+        name = words.split(",")[0]
+        if words.endswith((", extracted by the project", ", extracted by Magic")):
+            if not name.startswith("sky130_"):
+                kinds[name] = "extracted"
         elif words and " " not in words and not words.startswith("sky130_"):
             kinds.setdefault(words, "schematic")
     return kinds
