@@ -130,8 +130,9 @@ Electrical characteristics
 --------------------------
 
 The rows below are those of the specification, from the CI run of commit 3fe7529 (``signoff run`` of the
-whole switch and of the drawn core). Every testbench of the switch simulates the capacitance-only extraction of
-the core, with each device's fingers merged, the schematic driver and the lumped inductors. The same
+whole switch and of the drawn core). Every testbench of the switch simulates the capacitance-only extractions of
+the core, with each device's fingers merged, and of the drawn driver, with the top cell's wiring between them
+and the lumped inductors. The same
 small-signal rows on the core's resistance-and-capacitance extraction are under Design rows, where the
 whole switch reads 1.81 dB TX loss, 44.6 dB isolation and 1.60 dB RX loss at ss_hot, its worst corner. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and
 capacitors high), ss_cold (1.62 V, -40 C, high) and ff_hot (1.98 V, 85 C, low).

@@ -130,14 +130,18 @@ On a machine with the tools below, from the project's root:
 
 | Command | Does |
 |---|---|
-| `make test` | what CI runs: the layout, its extractions, the unit layouts, the Verilog-A model, the measurement tests, and `signoff run` of signoff/hurpi.toml and signoff/hurpi_core.toml |
+| `make test` | what CI runs: the layouts, their extractions, the unit layouts, the macro's wire loads and pin table, the Verilog-A model, the measurement tests, and `signoff run` of every configuration under signoff |
 | `make` | runs the main testbenches at the typical corner and writes doc/results_tt.md |
 | `make gds` | draws build/gds/hurpi_core.gds with tools/layout_core.py |
+| `make driver` | draws build/gds/hurpi_driver.gds with tools/layout_driver.py and tools/layout_strings.py |
+| `make macro` | draws the top cell into build/gds/hurpi.gds with tools/layout_macro.py, and has Magic write its LEF abstract build/lef/hurpi.lef |
+| `make wires` | extracts the macro and the driver and writes the top cell's wire loads into cells/hurpi_wires.spice with tools/macro_wires.py, failing if the committed file differs |
+| `make pins` | writes the datasheet's pin table doc/macro_pins.rst from the LEF with tools/macro_pins.py, failing if the committed file differs |
 | `make core` | extracts the drawn core with Magic and writes build/extracted/hurpi_core_wells.spice (capacitance only, fingers merged) and build/extracted/hurpi_core_rc.spice (resistance and capacitance) |
 | `make units` | draws each shunt unit alone into build/gds/hurpi_tx_shunt.gds and build/gds/hurpi_rx_shunt.gds with tools/layout_units.py, and renames the schematic units for the unit_ron testbench |
 | `make tables` | sweeps the shunt units per corner into doc/shunt_tables.rst (not in CI) |
 | `make crossings` | runs each block's shortest testbench at the crossings of the ranges into doc/crossings.rst (not in CI) |
-| `make picture` | draws doc/hurpi_core_layout.png with KLayout |
+| `make picture` | draws doc/hurpi_core_layout.png and doc/hurpi_layout.png with KLayout |
 | `make osdi` | compiles models/hurpi_shunt.va with OpenVAF into build/osdi/hurpi_shunt.osdi |
 | `make logic` | runs the logic view's Icarus testbench and reset test |
 | `make flow` | runs the stock OpenROAD flow on the logic view into build/flow |
@@ -153,7 +157,7 @@ The project needs these tools:
 |---|---|
 | `signoff` | the sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending |
 | ngspice 45 | every testbench |
-| Magic and Netgen | DRC, extraction and LVS of the drawn core, run by signoff |
+| Magic and Netgen | DRC, extraction and LVS of the drawn blocks, run by signoff, the macro's LEF abstract and the wire loads' extractions |
 | KLayout | the kit's DRC deck, run by signoff, and the layout picture |
 | sky130A under `$PDK_ROOT` | device models, the sky130_fd_sc_hd buffers that drive the logic pins, and the DRC and LVS set-up |
 | OpenVAF | compiles the Verilog-A shunt element for ngspice |
@@ -186,9 +190,25 @@ island_ready_us after an entry into transmit.
 
 ## Layout
 
+The macro's top cell, hurpi, places the drawn core hurpi_core above the drawn mode driver hurpi_driver in
+1185.6 x 356.2 um (0.422 mm2). The four inductors stay off the macro on the metal-5 plates of the RF nets (ANT,
+TXM, TXP, RXM, RXP). The driver's GTX, BTX and GRX enter the core on its bias lines, extended below its rails,
+and its VSS joins the antenna's piece through the substrate ring. Magic writes the LEF abstract from the GDS
+(`make macro`), and doc/macro_pins.rst lists its pins. The top cell is not a cell of signoff/hurpi.toml, which
+lists leaf blocks, so the testbenches of the whole switch take the top cell's own wiring as the capacitors of
+cells/hurpi_wires.spice, which tools/macro_wires.py writes from the extractions of the macro, the core and the
+driver (GTX 21.6 fF, BTX 53.3 fF, GRX 65.1 fF). signoff/hurpi_macro.toml judges the macro itself on its
+resistance extraction.
+
+hurpi_driver (802 x 82 um) is a logic block of single-finger gates and the six permits, each permit's resistor
+and MIM in a tile above its gates, joined across a gap of metal-2 columns to a strings block. The strings block
+draws the gate-level divider as interleaved res_high_po segments of 160 um and the hold string in 200 um
+segments, with the V_OFF string's diode and follower pairs side by side in common orientation
+(doc/notes/driver-resistor-arrays.md). signoff/hurpi_driver.toml judges the driver alone on its
+capacitance-only extraction, and the whole switch's testbenches simulate that extraction.
+
 hurpi_core holds the shunt units, their DC blocks and feed-forward MIMs, the bias resistors, C_ANT, C_TXM,
-C_RXM and R_LINE in 1186 x 263 um. The four inductors stay off the core on pads of the RF nets (ANT, TXM, TXP,
-RXM, RXP), and the driver is simulated from its schematic. The three TX units and the three RX units are
+C_RXM and R_LINE in 1186 x 263 um. The three TX units and the three RX units are
 identical instances, and the two devices of each TX stack are mirror images. Each TX device has 100 fingers of
 6.8 um and each RX device 50 of 6.4 um, so a strip's metal-1 strap stays near 1.2 ohm
 (doc/notes/finger-straps.md).
@@ -208,6 +228,8 @@ merged instance carries the kit's body resistors (rbodymod = 1) once instead of 
 unit does, which adds about 0.05 dB to each loss (doc/notes/finger-straps.md). The resistance-and-capacitance
 netlist keeps every finger. tools/layout_units.py draws each shunt unit alone, with one substrate tap and its
 two VSS pieces (the RF band and the bias rail) labelled, for DRC, LVS and its on resistance at 2.45 GHz.
+
+![hurpi](doc/hurpi_layout.png)
 
 ![hurpi_core](doc/hurpi_core_layout.png)
 
@@ -238,13 +260,13 @@ shorted.
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a block: hurpi (top), hurpi_core, hurpi_tx_shunt, hurpi_rx_shunt, hurpi_wells, hurpi_driver, hurpi_inductor, hurpi_wires, and hurpi_model (the switch with the Verilog-A element in place of each shunt unit) |
+| cells | one SPICE subcircuit a block: hurpi (the macro's top cell, driver and core), hurpi_switch (the whole switch with the inductors, for the testbenches), hurpi_core, hurpi_tx_shunt, hurpi_rx_shunt, hurpi_wells, hurpi_driver, hurpi_inductor, hurpi_wires (generated), and hurpi_model (the switch with the Verilog-A element in place of each shunt unit) |
 | models | the Verilog-A shunt element |
 | rtl | the logic view of the driver's decode |
 | flow | the OpenROAD flow's configuration, constraints and slack report for the logic view |
 | benches | ngspice testbenches of the rows, block testbenches under benches/blocks, the logic testbench under benches/logic, and their generators |
 | python/hurpi | measurement code: Touchstone, loss, isolation, return loss, P1dB, settling, error budget, RF current density, DC resistance of an extracted net, the ngspice runner of the command testbenches, and the tables and tree line of the generated pages |
-| tools | the layout scripts of the core and of each unit alone, the extraction's netlist filter, the junction cards, the command testbenches (model, budget, current, metal, resistance, logic, flow), the shunt tables, the crossings, the step study, the plots and the generated pages |
+| tools | the layout scripts of the core, of each unit alone, of the driver and of the macro, with their device primitives, the wire-load and pin-table generators, the extraction's netlist filter, the junction cards, the command testbenches (model, budget, current, metal, resistance, logic, flow), the shunt tables, the crossings, the step study, the plots and the generated pages |
 | tests | tests of the measurement code, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | the configurations, the locked limits and the pending list |
 | doc | datasheet with its tables, plots and ratings, error budget, design review, shunt tables, crossings, step study, layout picture, notes on design failures |
