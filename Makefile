@@ -25,7 +25,7 @@ build/osdi/hurpi_shunt.osdi: models/hurpi_shunt.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
-benches: generated models osdi core
+benches: generated models osdi core driver
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 table: benches
@@ -89,11 +89,11 @@ units: venv
 tables: models osdi
 	$(PYTHON) tools/sweep_shunts.py
 
-crossings: generated models osdi core
+crossings: generated models osdi core driver
 	$(PYTHON) tools/crossings.py
 
 # the body-resistor line of the schematic core, against the extraction's in the budget testbench of signoff run
-budget: generated models osdi core
+budget: generated models osdi core driver
 	signoff sim $(CONFIG) budget --corner tt,ss_hot --schematic -j 2 --out build/budget_schematic
 
 picture: gds macro
@@ -120,7 +120,7 @@ permit: models osdi
 
 # the datasheet's plots, each from its own runs under build/plots
 PLOTS := build/plots
-plots: generated models osdi core
+plots: generated models osdi core driver
 	mkdir -p $(PLOTS)
 	$(PYTHON) -c 'from hurpi import provenance; print(provenance.tree(".", "doc"))' > $(PLOTS)/tree.txt
 	signoff sim $(CONFIG) sp_tx sp_rx --corner tt,ss_hot -j 2 --out $(PLOTS)/sp
@@ -131,7 +131,7 @@ plots: generated models osdi core
 	$(PYTHON) tools/plot_settling.py $(PLOTS)/settle --tree $(PLOTS)/tree.txt
 
 # input power at the tx devices' voltage rating, p1db at every corner into build/ratings
-ratings: generated models osdi core
+ratings: generated models osdi core driver
 	$(PYTHON) tools/ratings.py
 
 # electrical tables of the datasheet from build/signoff, as the last signoff run left it
