@@ -152,14 +152,14 @@ and flow rows come from the logic view (see Logic view).
 
    Insertion loss, isolation and return loss of both modes from 2.3 to 2.6 GHz at tt and at ss_hot, the corner
    of the highest transmit loss in the CI run of 3fe7529. The band of 2.40 to 2.48 GHz is shaded and the limits
-   are dotted. ``make plots`` at commit ae97d52 (sp_tx and sp_rx), capacitance-only extraction of hurpi_core with the schematic
+   are dotted. ``make plots`` at commit 96ac5af (sp_tx and sp_rx), capacitance-only extractions of hurpi_core and of the drawn
    hurpi_driver. Script: tools/plot_sparameters.py.
 
 .. figure:: datasheet_compression.png
    :width: 100%
 
    Transmit gain against available input power, and the largest peak voltages of any TX device, at tt. The 1 dB
-   point lies above the sweep. ``make plots`` at commit ae97d52 (p1db), capacitance-only extraction of hurpi_core with the schematic
+   point lies above the sweep. ``make plots`` at commit 96ac5af (p1db), capacitance-only extractions of hurpi_core and of the drawn
    hurpi_driver. Script: tools/plot_compression.py.
 
 Mode changes
@@ -187,7 +187,7 @@ ready_power_gate, ready_power_drain and ready_power_loss).
 
    Loss of the selected path after a TX_EN edge in each direction at tt, with a 0 dBm tone, and its difference
    from the settled loss. The island level and slope at the end of each record are printed below the plot.
-   ``make plots`` at commit ae97d52 (settle), capacitance-only extraction of hurpi_core with the schematic hurpi_driver. Script:
+   ``make plots`` at commit 96ac5af (settle), capacitance-only extractions of hurpi_core and of the drawn hurpi_driver. Script:
    tools/plot_settling.py.
 
 Supply current
