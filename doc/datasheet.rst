@@ -333,10 +333,13 @@ by Magic (``make macro``, build/lef/hurpi.lef), and its pins are listed below fr
 
 .. include:: macro_pins.rst
 
-The RF pins are the core's metal-5 plates, so each inductor and the antenna connect from above on metal 5 or
-through a bump on it. EN and TX_EN are metal-3 pins on the macro's bottom edge. VDD is a metal-5 pad over the
-core's substrate ring. VSS is the core's five metal-5 return pieces (Grounding). The driver's VSS joins the
-antenna's piece through the ring, so the macro keeps one substrate tie.
+Each RF pin is the whole metal-5 plate of its net, given as one or more rectangles, so each inductor and the
+antenna can connect anywhere on the plate on metal 5 or through a bump on it. EN and TX_EN are metal-3 pins on
+the macro's bottom edge. VDD is a metal-5 pad over the core's substrate ring. VSS is the core's five metal-5
+return pieces in eight rectangles (Grounding). The driver's VSS joins the antenna's piece through the ring, so
+the macro keeps one substrate tie. The abstract's obstructions are the drawn metal of every layer rather than
+the whole area, because a covered top metal would leave ANT, RXM, RXP, VDD and three VSS pieces with no way in.
+Every pin shape can be reached on its own layer from outside the macro (column Reached).
 
 hurpi_core contains the TX shunt units with their DC blocks and feed-forward MIMs, the RX shunt units, the node
 capacitors C_TXM and C_RXM, C_ANT, R_LINE and every bias resistor in 1186 x 263 um. The three TX units and the

@@ -36,3 +36,27 @@ def test_rect_before_layer_fails():
     text = "MACRO hurpi\n  SIZE 1 BY 1 ;\n  PIN ant\n    PORT\n        RECT 0 0 1 1 ;\n    END\n  END ant\nEND hurpi\n"
     with pytest.raises(lef.LefError):
         lef.read(text, "hurpi")
+
+
+def test_obstructions_by_layer():
+    obstructions = lef.obstructions((CASES / "macro_small.lef").read_text(), "hurpi")
+    assert obstructions == {"met1": [(0.0, 0.0, 20.0, 10.0)]}
+
+
+def test_pin_clear_of_obstructions_is_reached():
+    text = (CASES / "macro_small.lef").read_text()
+    size, pins = lef.read(text, "hurpi")
+    reach = lef.reachable(size, pins, lef.obstructions(text, "hurpi"), "met5", 0.8)
+    assert reach == {"ant": [True], "vss": [True, True]}
+
+
+def test_pin_walled_in_by_obstructions_is_not_reached():
+    frame = ["5 1 13 2", "5 8 13 9", "5 1 6 9", "12 1 13 9"]
+    text = ("MACRO hurpi\n  SIZE 20 BY 10 ;\n"
+            "  PIN a\n    PORT\n      LAYER met5 ;\n        RECT 8 4 10 6 ;\n    END\n  END a\n"
+            "  PIN b\n    PORT\n      LAYER met5 ;\n        RECT 1 1 2 2 ;\n    END\n  END b\n"
+            "  OBS\n      LAYER met5 ;\n" + "".join(f"        RECT {rect} ;\n" for rect in frame) +
+            "  END\nEND hurpi\n")
+    size, pins = lef.read(text, "hurpi")
+    reach = lef.reachable(size, pins, lef.obstructions(text, "hurpi"), "met5", 0.5)
+    assert reach == {"a": [False], "b": [True]}

@@ -4,10 +4,11 @@ import pathlib
 import subprocess
 
 import gdstk
+from hurpi import lef as lef_reader
 
 import layout_core
 import layout_driver
-from layout_core import CUTS, M3, M4, M5, RAILS, box, cuts, label, snap
+from layout_core import CUTS, M3, M4, M5, RAILS, box, cuts, snap
 from layout_devices import write_gds
 
 PINS = ("ant", "txm", "txp", "rxm", "rxp", "en", "tx_en", "vdd", "vss")
@@ -27,6 +28,8 @@ TRACK_WIDTH = 0.6
 HOP_PAD = (-4.6, -1.8)
 # metal 5 of the channel stays 1.6 um from any metal 5 of the driver
 DRIVER_GAP = 2.2
+# pin purpose of the kit's metals
+PIN_TYPE = 16
 
 
 def core_lines(core):
@@ -67,6 +70,16 @@ def hop(cell, line_x, rail_lo, track_y):
     cuts(cell, CUTS[4], x - half, pad_hi - COLUMN, x + half, pad_hi)
     via4(cell, x, track_y)
     return x
+
+
+def pin(cell, net, layer, at, shapes):
+    """A label on the pin purpose of its metal, over a copy of the metal that the pin offers."""
+    if len(shapes) != 1:
+        raise SystemExit(f"layout_macro: {len(shapes)} {layer} shapes under the {net} label at {at}")
+    shape = shapes[0].copy()
+    shape.layer, shape.datatype = layer[0], PIN_TYPE
+    cell.add(shape)
+    cell.add(gdstk.Label(net, at, layer=layer[0], texttype=PIN_TYPE))
 
 
 def macro():
@@ -117,14 +130,17 @@ def macro():
     _layer, x0, _y0, x1, y1 = pad("vss")
     box(top, M3, x0, y1 - 0.5, x1, ring_y0 + 1.5)
 
-    # pins. the rf pins and the vss pieces are the core's own metal 5, vdd its column over the ring
+    # pins. the rf pins and the vss pieces are the core's own metal-5 plates, vdd its column over the ring.
+    # each pin shape covers the whole plate, because magic gives a pin only the metal of its pin shape
+    plates = gdstk.boolean(core.get_polygons(layer=M5[0], datatype=M5[1]), [], "or")
     for text in core.labels:
         if text.text in ("ant", "txm", "txp", "rxm", "rxp", "vss"):
-            label(top, text.text, M5, *text.origin)
-    label(top, "vdd", M5, columns["vdd"], ring_y0 + 1.5)
+            pin(top, text.text, M5, text.origin, [p for p in plates if p.contain(text.origin)])
+    column = [p for p in top.polygons if (p.layer, p.datatype) == M5 and p.contain((columns["vdd"], ring_y0 + 1.5))]
+    pin(top, "vdd", M5, (columns["vdd"], ring_y0 + 1.5), column)
     for net in ("en", "tx_en"):
         layer, x0, y0, x1, y1 = pad(net)
-        label(top, net, layer, (x0 + x1) / 2, (y0 + y1) / 2)
+        pin(top, net, layer, ((x0 + x1) / 2, (y0 + y1) / 2), [gdstk.rectangle((x0, y0), (x1, y1))])
 
     # lower-left corner to the origin, which lef readers expect
     (x0, y0), _corner = top.bounding_box()
@@ -138,25 +154,74 @@ def macro():
     return top
 
 
+# magic gives a point label only the tile under it, so each pin is labelled again over its whole pin shape
 LEF_SCRIPT = """crashbackups stop
 gds read {gds}
 load hurpi
 select top cell
+erase labels
+{labels}
+select top cell
 port makeall
-lef write {lef} -hide
+lef write {lef} -pinonly
 quit -noprompt
 """
+MAGIC_LAYERS = {M3[0]: "m3", M5[0]: "m5"}
+
+
+def rectangles(polygon):
+    """A rectilinear polygon as rectangles, bands of equal x spans joined upwards."""
+    points = polygon.points
+    ys = sorted({round(y, 4) for _x, y in points})
+    edges = [(a, b) for a, b in zip(points, list(points[1:]) + [points[0]]) if abs(a[0] - b[0]) < 1e-6]
+    bands = []
+    for y0, y1 in zip(ys, ys[1:]):
+        mid = (y0 + y1) / 2
+        xs = sorted(a[0] for a, b in edges if min(a[1], b[1]) < mid < max(a[1], b[1]))
+        spans = tuple((round(xs[k], 4), round(xs[k + 1], 4)) for k in range(0, len(xs), 2))
+        if bands and bands[-1][2] == spans and bands[-1][1] == y0:
+            bands[-1][1] = y1
+        else:
+            bands.append([y0, y1, spans])
+    return [(x0, y0, x1, y1) for y0, y1, spans in bands for x0, x1 in spans]
+
+
+def pin_rectangles(gds):
+    """Every pin shape of the top cell as rectangles: net, magic layer and corners."""
+    top = [cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == "hurpi"][0]
+    shapes = [polygon for polygon in top.polygons if polygon.datatype == PIN_TYPE]
+    pins = []
+    for text in top.labels:
+        if text.texttype != PIN_TYPE:
+            continue
+        under = [shape for shape in shapes if shape.layer == text.layer and shape.contain(text.origin)]
+        pins += [(text.text, MAGIC_LAYERS[text.layer], *corners) for corners in rectangles(under[0])]
+    return pins
+
+
+def pin_area_check(pins, text):
+    """Each lef pin must be its whole pin shape, so that no pin shrinks to a sliver of its plate."""
+    drawn, written = {}, {}
+    for net, _layer, x0, y0, x1, y1 in pins:
+        drawn[net] = drawn.get(net, 0.0) + (x1 - x0) * (y1 - y0)
+    for net, shapes in lef_reader.read(text, "hurpi")[1].items():
+        written[net] = sum((x1 - x0) * (y1 - y0) for _layer, x0, y0, x1, y1 in shapes)
+    return [f"{net} {written.get(net, 0.0):.1f} of {area:.1f} um2" for net, area in drawn.items()
+            if abs(written.get(net, 0.0) - area) > 0.005 * area]
 
 
 def write_lef(gds, lef):
-    """The abstract, written by Magic from the drawn top cell: pins on the labelled metal, the rest hidden."""
+    """The abstract, written by Magic from the drawn top cell: pins on their pin shapes, obstructions as drawn."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SystemExit("layout_macro: PDK_ROOT is not set, so Magic's sky130A setup can't be found")
     lef.parent.mkdir(parents=True, exist_ok=True)
     lef.unlink(missing_ok=True)
     script = lef.with_suffix(".tcl")
-    script.write_text(LEF_SCRIPT.format(gds=gds.resolve(), lef=lef.resolve()))
+    pins = pin_rectangles(gds)
+    labels = "\n".join(f"box values {x0}um {y0}um {x1}um {y1}um\nlabel {net} c {layer}"
+                        for net, layer, x0, y0, x1, y1 in pins)
+    script.write_text(LEF_SCRIPT.format(gds=gds.resolve(), lef=lef.resolve(), labels=labels))
     rc = f"{pdk}/sky130A/libs.tech/magic/sky130A.magicrc"
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(script.resolve())], cwd=lef.parent,
                          capture_output=True, text=True)
@@ -166,6 +231,9 @@ def write_lef(gds, lef):
     if run.returncode or "MACRO hurpi" not in text or missing:
         raise SystemExit(f"layout_macro: Magic wrote no complete {lef} (pins missing: {', '.join(missing) or 'none'}),"
                          f" see {lef.with_suffix('.log')}")
+    short = pin_area_check(pins, text)
+    if short:
+        raise SystemExit(f"layout_macro: {lef} pins differ from their pin shapes: {', '.join(short)}")
 
 
 def main(argv=None):
