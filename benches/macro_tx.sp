@@ -2,9 +2,8 @@ hurpi macro_tx: drawn macro in transmit mode, s-parameters with ideal ports, lum
 .include $ROOT/cells/hurpi_inductor.spice
 
 * macro and the off-core inductors
-* the well junctions are magic's own well capacitors in the extraction. in transmit every well sits at vdd and
-* every body at 0 v through its resistors, so the junctions are reverse biased and small-signal they are
-* capacitors. hurpi_wells can't reach the body and well nets, which are internal to the macro
+* the well junctions are magic's own linear well capacitors, because hurpi_wells can't reach the body and well
+* nets inside the macro. they read less tx loss than hurpi_wells on the core, so this row is not the core's
 xdut ant txm tx rxm rx en tx_en vdd 0 hurpi
 xlt1 ant txm hurpi_inductor l=3.2n
 xlt2 txm tx hurpi_inductor l=2.4n

@@ -210,7 +210,8 @@ Supply current in transmit with 14 dBm at TX          0.347  uA
 Charge drawn by one entry into transmit               0.41   nC
 ====================================================  =====  ====
 
-The TX gate-level divider draws 0.11 uA in every mode, which sets the floor of receive and isolate.
+The TX gate-level divider draws 0.11 uA in every mode, which sets the floor of receive and isolate. In transmit
+the V_OFF hold string and its followers draw the further 0.22 uA.
 
 Design rows
 -----------
@@ -360,15 +361,20 @@ string), so its ratio does not depend on the heads. The V_OFF string's diode and
 side with common orientation, and the lower diode and the sink pfet each sit in an n-well of their own, tied to
 their bodies.
 
-The top cell's own wiring adds 21.6 fF to GTX, 53.3 fF to BTX and 65.1 fF to GRX, and nothing to EN and TX_EN,
-whose pins are the driver's pads. tools/macro_wires.py writes these figures into cells/hurpi_wires.spice from
-the extractions of the macro, the core and the driver (``make wires``), and every whole-switch testbench
-carries them.
+The top cell's own wiring adds 17.4 fF to ground on GTX, 29.5 fF on BTX and 38.4 fF on GRX, and nothing to EN
+and TX_EN, whose pins are the driver's pads. Where the control lines run side by side it couples BTX to GRX
+with 23.1 fF, GTX to GRX with 3.6 fF and GTX to BTX with 0.6 fF, which are kept between the nets.
+tools/macro_wires.py writes these figures into cells/hurpi_wires.spice from the extractions of the macro, the
+core and the driver (``make wires``), and every whole-switch testbench carries them.
 
 The core also carries a label on the body and well net of every shunt unit. These nets attach the well-junction
 model hurpi_wells in the switch's testbenches, because Magic extracts no p-well to deep n-well junction, and
 connect to nothing outside the core. In the macro's own testbench they stay inside the macro, so its junctions
-are Magic's linear well capacitors. In transmit mode every junction is reverse-biased.
+are Magic's linear well capacitors. In transmit mode every junction is reverse-biased. The two well models do
+not read the same on one drawing. In runs of the design review at tt, macro_tx read 1.654 dB TX loss and
+48.01 dB isolation, core_tx with hurpi_wells 1.711 dB and 48.07 dB, and core_tx with Magic's well capacitors
+1.666 dB and 48.03 dB, so 0.045 dB of the 0.057 dB between the macro's row and the core's comes from the well
+model and 0.012 dB from the top cell.
 
 Current in the RF paths
 ~~~~~~~~~~~~~~~~~~~~~~~

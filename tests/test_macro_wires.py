@@ -12,10 +12,11 @@ def parts(cases, driver="macro_wires_driver.spice"):
 
 
 def test_top_wiring_is_the_total_less_both_blocks(cases):
-    added, negative = macro_wires.wires(*parts(cases))
-    femto = {net: round(value * 1e15, 6) for net, value in added.items()}
-    # the gtx-btx coupling counts on both nets, and a capacitor between pieces of one net once
-    assert femto == {"en": 10.0, "tx_en": 7.0, "gtx": 40.0, "btx": 30.0, "grx": 30.0}
+    grounded, coupled, negative = macro_wires.wires(*parts(cases))
+    femto = {net: round(value * 1e15, 6) for net, value in grounded.items()}
+    # the gtx-btx coupling stays between the two nets, and a capacitor between pieces of one net counts once
+    assert femto == {"en": 10.0, "tx_en": 7.0, "gtx": 20.0, "btx": 10.0, "grx": 30.0}
+    assert {pair: round(value * 1e15, 6) for pair, value in coupled.items()} == {("gtx", "btx"): 20.0}
     assert negative == []
 
 
@@ -26,7 +27,8 @@ def test_written_netlist_names_its_sources(cases, tmp_path):
     assert lines[0].startswith("* written by tools/macro_wires.py from Magic's extractions")
     assert "macro_wires_top.spice" in lines[0]
     assert lines[1] == ".subckt hurpi_wires en tx_en gtx btx grx vss"
-    assert "c_gtx gtx vss 40.00f" in lines
+    assert "c_gtx_btx gtx btx 20.00f" in lines
+    assert "c_gtx gtx vss 20.00f" in lines
 
 
 def test_missing_net_fails(cases, tmp_path):

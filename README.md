@@ -194,11 +194,14 @@ The macro's top cell, hurpi, places the drawn core hurpi_core above the drawn mo
 1185.6 x 356.2 um (0.422 mm2). The four inductors stay off the macro on the metal-5 plates of the RF nets (ANT,
 TXM, TXP, RXM, RXP). The driver's GTX, BTX and GRX enter the core on its bias lines, extended below its rails,
 and its VSS joins the antenna's piece through the substrate ring. Magic writes the LEF abstract from the GDS
-(`make macro`), and doc/macro_pins.rst lists its pins. The top cell is not a cell of signoff/hurpi.toml, which
+(`make macro`). Each pin is the whole plate or pad of its net, and the obstructions are the drawn metal, so every
+pin can be reached on its own layer from outside the macro; doc/macro_pins.rst lists the pins and says so for
+each shape. `make antenna` runs Magic's antenna check on the whole macro. The top cell is not a cell of signoff/hurpi.toml, which
 lists leaf blocks, so the testbenches of the whole switch take the top cell's own wiring as the capacitors of
 cells/hurpi_wires.spice, which tools/macro_wires.py writes from the extractions of the macro, the core and the
-driver (GTX 21.6 fF, BTX 53.3 fF, GRX 65.1 fF). signoff/hurpi_macro.toml judges the macro itself on its
-resistance extraction.
+driver (17.4, 29.5 and 38.4 fF from GTX, BTX and GRX to ground, 23.1 fF between BTX and GRX).
+signoff/hurpi_macro.toml judges the macro itself on its resistance extraction, where the well junctions are
+Magic's linear capacitors rather than hurpi_wells.
 
 hurpi_driver (802 x 82 um) is a logic block of single-finger gates and the six permits, each permit's resistor
 and MIM in a tile above its gates, joined across a gap of metal-2 columns to a strings block. The strings block

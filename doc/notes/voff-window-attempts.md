@@ -41,3 +41,11 @@ neither the supply nor temperature to within about 40 mV, which the driver does 
 the string as built. The row stays on signoff/pending with its best figure, 0.897 V to 1.137 V over the
 range, and the stress rows that V_OFF protects (peak gate-to-channel and drain-to-source voltage of every TX
 device at 14 dBm) are met at the CI corners with 0.43 V of margin or more.
+
+## Mismatch at the edge corners
+
+A mismatch run of the drawn driver alone (`signoff sim signoff/hurpi_driver.toml driver_tran --corner ss_hot
+--samples 40`) read V_OFF from 0.8993 to 0.9062 V at ss_hot, mean 0.9028 V and standard deviation 1.56 mV, with
+two of 40 samples below 0.9 V. The window leaves no room for that spread either. The row
+driver_tx_island_bias_mismatch of the driver's configuration prints it at ss_hot and ff_hot and stays on
+signoff/pending.
