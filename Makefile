@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := sp_tx sp_rx p1db settle function idd shunt_off
 CONFIG := signoff/hurpi.toml
 
-.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models osdi gds driver macro wires pins core units logic flow permit venv clean
+.PHONY: all benches table test pytest signoff tables crossings picture budget plots ratings datasheet generated models osdi gds driver macro antenna wires pins core units logic flow permit venv clean
 
 all: table
 
@@ -31,7 +31,7 @@ benches: generated models osdi core driver
 table: benches
 	$(PYTHON) tools/results_table.py $(BENCHES) > doc/results_tt.md
 
-test: generated models osdi core units driver macro wires pins pytest signoff
+test: generated models osdi core units driver macro antenna wires pins pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -58,6 +58,10 @@ driver: venv
 # the macro's top cell and its lef abstract, written by magic from the gds
 macro: venv
 	$(PYTHON) tools/layout_macro.py build/gds/hurpi.gds --lef build/lef/hurpi.lef
+
+# magic's antenna check on the top cell, which holds the core and the driver, failing on any violation
+antenna: macro
+	$(PYTHON) tools/antenna.py build/gds/hurpi.gds hurpi --dir build/antenna
 
 # the top cell's own wiring on the driver's nets, from the extractions, against the committed cells/hurpi_wires.spice
 wires: macro driver core

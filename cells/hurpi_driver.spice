@@ -36,6 +36,8 @@ xcharge charge other_low vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0
 xreset ramp other_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xres charge ramp vss sky130_fd_pr__res_high_po w=0.35 l={length}
 xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+* antenna diode for the trigger's gates, reverse biased because the ramp stays at or above 0 v
+xantenna vss ramp sky130_fd_pr__diode_pw2nd_05v5 area=0.64 perim=3.2
 xtrigger ramp blocked vdd vss hurpi_driver_schmitt
 xout blocked permit vdd vss hurpi_driver_inverter
 .ends hurpi_driver_permit

@@ -6,6 +6,7 @@ from layout_core import (CUTS, DIFF, LI, LICON, M1, M2, M3, MCON, NPC, NSDM, NWE
                          VIA2, box, cuts, label, resistor, snap)
 
 LVTN = (125, 44)
+DIODE = (81, 23)
 
 # contacted gate pitch is l plus this: two licon-to-gate spaces and one licon
 STRIP = 0.28
@@ -76,6 +77,23 @@ def mos(name, kind, w, l, nf, lvt=False):
     pins = {"s": bottom_bus, "d": top_bus, "g": gate_pad, "bbox": (-0.125, bottom_bus[1], x_end + 0.85, w + 0.6),
             "diff": (0, 0, x_end, w)}
     return cell, pins
+
+
+def diode(name, side, reach):
+    """pw2nd diode, a square of n+ diffusion in the substrate with one contact at its centre. The cathode's
+    metal-1 pad runs right to x = reach for a via there. Returns (cell, pins) with pins as boxes in the cell's
+    frame."""
+    cell = gdstk.Cell(name)
+    box(cell, DIFF, 0, 0, side, side)
+    box(cell, DIODE, 0, 0, side, side)
+    box(cell, NSDM, -0.125, -0.125, side + 0.125, side + 0.125)
+    centre = snap(side / 2)
+    box(cell, LICON, centre - 0.085, centre - 0.085, centre + 0.085, centre + 0.085)
+    box(cell, LI, centre - 0.085, centre - 0.165, centre + 0.085, centre + 0.165)
+    box(cell, MCON, centre - 0.085, centre - 0.085, centre + 0.085, centre + 0.085)
+    pad = (centre - 0.115, centre - 0.16, reach, centre + 0.16)
+    box(cell, M1, *pad)
+    return cell, {"c": pad, "bbox": (-0.125, -0.125, max(side + 0.125, reach), side + 0.125)}
 
 
 def resistor_chain(cell, x, y, w, lengths, pitch=1.5):
@@ -160,5 +178,5 @@ def write_gds(cell, out, name):
     return x1 - x0, y1 - y0
 
 
-__all__ = ["LVTN", "mos", "resistor_chain", "tap", "via1", "via2", "place", "moved", "write_gds", "label", "box", "cuts", "NWELL", "M1", "M2",
-           "M3", "VIA1", "VIA2"]
+__all__ = ["LVTN", "DIODE", "mos", "diode", "resistor_chain", "tap", "via1", "via2", "place", "moved", "write_gds",
+           "label", "box", "cuts", "NWELL", "M1", "M2", "M3", "VIA1", "VIA2"]

@@ -5,7 +5,7 @@ import sys
 import gdstk
 
 from layout_core import CUTS, M1, M2, M3, M5, NWELL, box, label, mim, snap, stack
-from layout_devices import mos, moved, place, resistor_chain, tap, via2, write_gds
+from layout_devices import diode, mos, moved, place, resistor_chain, tap, via2, write_gds
 from layout_strings import strings_block
 
 LENGTH = 0.18
@@ -17,6 +17,8 @@ PITCH = 3.1
 SHIFT = 1.55
 # metal-2 columns over a device: source bus, drain bus, gate pad
 COLUMNS = {"s": 0.16, "d": 0.59, "g": 1.235}
+# antenna diode on each ramp. magic's check still fails the strong timer's 30 um mim at 0.65 um and passes from 0.7
+DIODE_SIDE = 0.8
 
 # rows and channel
 VSS_TAP = (2.0, 2.5)
@@ -93,6 +95,9 @@ class Logic:
     def pfet(self, w, rail, channel, gate, site=None):
         self.p.add(("mos", w, rail, channel, gate), site)
 
+    def diode(self, cathode):
+        self.n.add(("diode", cathode))
+
 
 def local(owner, name):
     return f"{owner}.{name}"
@@ -137,6 +142,7 @@ def permit(logic, owner, other, y):
     inverter(logic, other, other_low)
     logic.pfet(1.0, "vdd", charge, other_low)
     logic.nfet(1.0, "vss", ramp, other_low)
+    logic.diode(ramp)
     schmitt(logic, owner, ramp, blocked)
     inverter(logic, blocked, y)
 
@@ -272,8 +278,15 @@ def logic_block():
 
     # devices
     devices = {}
+    antenna, antenna_pins = diode("hurpi_driver_logic_diode", DIODE_SIDE, COLUMNS["d"] + 0.16)
     for row, x_of, base, flip in ((logic.n, n_x, N_BASE, False), (logic.p, p_x, p_base, True)):
         for site, entry in sorted(row.sites.items()):
+            if entry[0] == "diode":
+                x = x_of(site)
+                place(cell, antenna, x, base)
+                cathode = moved(antenna_pins["c"], x, base)
+                verticals.append((entry[1], x + COLUMNS["d"], (cathode[1] + cathode[3]) / 2, row.kind))
+                continue
             if entry[0] != "mos":
                 continue
             _, w, rail, channel_net, gate = entry

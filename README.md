@@ -130,11 +130,12 @@ On a machine with the tools below, from the project's root:
 
 | Command | Does |
 |---|---|
-| `make test` | what CI runs: the layouts, their extractions, the unit layouts, the macro's wire loads and pin table, the Verilog-A model, the measurement tests, and `signoff run` of every configuration under signoff |
+| `make test` | what CI runs: the layouts, their extractions, the unit layouts, the macro's antenna check, wire loads and pin table, the Verilog-A model, the measurement tests, and `signoff run` of every configuration under signoff |
 | `make` | runs the main testbenches at the typical corner and writes doc/results_tt.md |
 | `make gds` | draws build/gds/hurpi_core.gds with tools/layout_core.py |
 | `make driver` | draws build/gds/hurpi_driver.gds with tools/layout_driver.py and tools/layout_strings.py |
 | `make macro` | draws the top cell into build/gds/hurpi.gds with tools/layout_macro.py, and has Magic write its LEF abstract build/lef/hurpi.lef |
+| `make antenna` | runs Magic's antenna check on build/gds/hurpi.gds (core and driver) with tools/antenna.py in build/antenna, failing on any violation |
 | `make wires` | extracts the macro and the driver and writes the top cell's wire loads into cells/hurpi_wires.spice with tools/macro_wires.py, failing if the committed file differs |
 | `make pins` | writes the datasheet's pin table doc/macro_pins.rst from the LEF with tools/macro_pins.py, failing if the committed file differs |
 | `make core` | extracts the drawn core with Magic and writes build/extracted/hurpi_core_wells.spice (capacitance only, fingers merged) and build/extracted/hurpi_core_rc.spice (resistance and capacitance) |
@@ -196,7 +197,8 @@ TXM, TXP, RXM, RXP). The driver's GTX, BTX and GRX enter the core on its bias li
 and its VSS joins the antenna's piece through the substrate ring. Magic writes the LEF abstract from the GDS
 (`make macro`). Each pin is the whole plate or pad of its net, and the obstructions are the drawn metal, so every
 pin can be reached on its own layer from outside the macro; doc/macro_pins.rst lists the pins and says so for
-each shape. `make antenna` runs Magic's antenna check on the whole macro. The top cell is not a cell of signoff/hurpi.toml, which
+each shape. signoff runs no antenna rules, so `make antenna` runs Magic's antenna check on the whole macro.
+The top cell is not a cell of signoff/hurpi.toml, which
 lists leaf blocks, so the testbenches of the whole switch take the top cell's own wiring as the capacitors of
 cells/hurpi_wires.spice, which tools/macro_wires.py writes from the extractions of the macro, the core and the
 driver (17.4, 29.5 and 38.4 fF from GTX, BTX and GRX to ground, 23.1 fF between BTX and GRX).
@@ -204,11 +206,12 @@ signoff/hurpi_macro.toml judges the macro itself on its resistance extraction, w
 Magic's linear capacitors rather than hurpi_wells.
 
 hurpi_driver (802 x 82 um) is a logic block of single-finger gates and the six permits, each permit's resistor
-and MIM in a tile above its gates, joined across a gap of metal-2 columns to a strings block. The strings block
-draws the gate-level divider as interleaved res_high_po segments of 160 um and the hold string in 200 um
-segments, with the V_OFF string's diode and follower pairs side by side in common orientation
-(doc/notes/driver-resistor-arrays.md). signoff/hurpi_driver.toml judges the driver alone on its
-capacitance-only extraction, and the whole switch's testbenches simulate that extraction.
+and MIM in a tile above its gates and an antenna diode on its ramp (doc/notes/driver-antenna-ratio.md), joined
+across a gap of metal-2 columns to a strings block. The strings block draws the gate-level divider as
+interleaved res_high_po segments of 160 um and the hold string in 200 um segments, with the V_OFF string's
+diode and follower pairs side by side in common orientation (doc/notes/driver-resistor-arrays.md).
+signoff/hurpi_driver.toml judges the driver alone on its capacitance-only extraction, and the whole switch's
+testbenches simulate that extraction.
 
 hurpi_core holds the shunt units, their DC blocks and feed-forward MIMs, the bias resistors, C_ANT, C_TXM,
 C_RXM and R_LINE in 1186 x 263 um. The three TX units and the three RX units are
@@ -269,7 +272,7 @@ shorted.
 | flow | the OpenROAD flow's configuration, constraints and slack report for the logic view |
 | benches | ngspice testbenches of the rows, block testbenches under benches/blocks, the logic testbench under benches/logic, and their generators |
 | python/hurpi | measurement code: Touchstone, loss, isolation, return loss, P1dB, settling, error budget, RF current density, DC resistance of an extracted net, the ngspice runner of the command testbenches, and the tables and tree line of the generated pages |
-| tools | the layout scripts of the core, of each unit alone, of the driver and of the macro, with their device primitives, the wire-load and pin-table generators, the extraction's netlist filter, the junction cards, the command testbenches (model, budget, current, metal, resistance, logic, flow), the shunt tables, the crossings, the step study, the plots and the generated pages |
+| tools | the layout scripts of the core, of each unit alone, of the driver and of the macro, with their device primitives, the antenna check, the wire-load and pin-table generators, the extraction's netlist filter, the junction cards, the command testbenches (model, budget, current, metal, resistance, logic, flow), the shunt tables, the crossings, the step study, the plots and the generated pages |
 | tests | tests of the measurement code, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | the configurations, the locked limits and the pending list |
 | doc | datasheet with its tables, plots and ratings, error budget, design review, shunt tables, crossings, step study, layout picture, notes on design failures |
