@@ -4,11 +4,21 @@ Design review
 The plan was broken by working concrete cases through it, and each case that held is listed here with its
 fix and the run that covers it. Cases DR-1 to DR-11 come from the first review of the plan, DR-12 from a
 second one, DR-13 to DR-20 from the review of the first circuit, DR-21 to DR-34 from the review of the model,
-logic view and budget, and DR-35 to DR-40 from the review of the drawn core. A run named in the last column is a row of
-signoff/hurpi.toml unless it names signoff/hurpi_core.toml or is called a block run, and every such row that
-is built was met at its corners in the CI run of commit 3fe7529 on 2026-12-24, on the extracted core (README,
-Results). What stays open is on
-signoff/pending.
+logic view and budget, DR-35 to DR-40 from the review of the drawn core, and DR-52 to DR-57 from the review of
+the drawn driver and the macro's top cell. DR-41 to DR-51 belong to the reviews of the redrawn core and of the
+next work items (the antenna pin's protection, harmonics, receive compression and the power states), which are
+not built yet and are not listed here. A run named in the last column is a row of signoff/hurpi.toml unless it
+names another configuration or is called a block run, and every such row that is built was met at its corners
+in the CI run of commit CICOMMIT on 2026-12-25 (README, Results), except those on signoff/pending.
+
+The review of the driver and the macro also worked cases that held: the drawn driver's supply current against
+its schematic at tt (0.1128 against 0.1134 uA in isolate and receive, 0.3302 against 0.3317 uA in transmit),
+the VSS return of the shunts through the macro (0.554 ohm to the farthest plate in the macro and in the core
+alone), the driver's ground to the VSS pins (14.3 ohm, about 14 mV at 1 mA edges), the RF nets' coupling onto
+GTX, BTX, GRX and the driver's nodes (the largest, TXM to BTX, 0.246 fF inside the core, about 1.4 mV on BTX at
+14 dBm), the dividers' common-centroid arrays (a 1% error in the gate divider's upper resistor moves the gate
+level by 0.5 mV) and the EN and TX_EN pins (metal 3 on the bottom edge, gate areas 1.22 and 1.04 um2). The
+resistances and couplings were read from the extractions and not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -356,3 +366,64 @@ parameters). No requirement was eased.
      - Not fixed yet. No ramp testbench and no sequencing rule exist. The datasheet's sequencing rule (PA off
        until VDD and island_ready_us) is the only cover.
      - none yet
+   * - DR-52
+     - medium
+     - The macro's LEF gave each RF pin only the strip of its metal-5 plate under the label (ANT 47 of
+       1,298 um2, TXM a 2.02 by 40 um strip of 37,052 um2), and covered the rest of every layer with one
+       obstruction, which closed ANT, RXM, RXP, VDD and three VSS pieces in on metal 5. A connection held to
+       the TXM strip would carry 44.7 mA RMS at 20 dBm against about 45 mA for its width. signoff's LEF
+       check passed, because each strip lies on its own net's metal.
+     - A pin-purpose shape over each whole plate, the VDD column and the EN and TX_EN pads, every rectangle
+       labelled for Magic, and obstructions as drawn (doc/notes/macro-lef-pins.md). The script fails when a
+       pin's area in the abstract differs from its pin shape.
+     - ``make macro`` (pin areas) and ``make pins``, which fails when no shape of a pin can be reached from
+       outside the macro past the obstructions
+   * - DR-53
+     - medium
+     - Magic's antenna check on the drawn macro found six violations, all in the driver, one at each
+       permit's ramp, where the MIM's top plate meets the Schmitt trigger's gates: effective ratio 4847 on
+       the 22 um MIMs and 8012 on the strong timer's 30 um MIM against 2714 at the metal-4 plane. signoff
+       runs no antenna rules, and the check had been run on the core only.
+     - A 0.8 by 0.8 um sky130_fd_pr__diode_pw2nd_05v5 from each ramp to VSS, in the schematic and the
+       drawing. The ramps stay within 5.5 mV of VSS or above, so the diodes stay off, and the driver's rows
+       moved by about 1% (doc/notes/driver-antenna-ratio.md).
+     - ``make antenna`` on the whole macro, which fails on any violation or an unread log; the driver's
+       rows of signoff/hurpi_driver.toml
+   * - DR-54
+     - medium
+     - V_OFF is sampled for mismatch only at tt, where it sits mid-window (1.015 V). With 40 samples of the
+       drawn driver alone (seed 1), V_OFF at ss_hot read 0.9023 V on average with a standard deviation of
+       1.84 mV, and 4 samples fell below 0.9 V (lowest 0.8989 V). At ff_hot it read 1.0959 V with 1.68 mV,
+       highest 1.0995 V. The diode and follower pairs stand side by side without interleaving or dummies,
+       which was read from the drawing and not simulated, because the models hold no gradient term.
+     - Not fixed. The window leaves no room for any spread when V_OFF is a fraction of VDD
+       (doc/notes/voff-window-attempts.md, three recorded attempts), so the sampled row is printed as unmet
+       with its figures and stands on signoff/pending. The peak device voltages that V_OFF protects keep at
+       least 0.43 V of margin at the CI corners.
+     - signoff/hurpi_driver.toml: driver_tx_island_bias_mismatch (20 samples at ss_hot and ff_hot)
+   * - DR-55
+     - low
+     - The macro's row and the core's disagree on one drawing. At tt macro_tx read 1.654 dB TX loss and
+       48.01 dB isolation, core_tx with hurpi_wells 1.711 dB and 48.07 dB, and core_tx with Magic's linear
+       well capacitors 1.666 dB and 48.03 dB. 0.045 dB of the 0.057 dB comes from the well model, because
+       hurpi_wells can't reach the body and well nets inside the macro, and 0.012 dB from the top cell.
+     - The macro's testbench and the datasheet say which well model each row uses. The core's rows, with
+       hurpi_wells, remain the ones held to the specification.
+     - none; the datasheet gives the macro's and the core's tables
+   * - DR-56
+     - low
+     - tools/macro_wires.py lumped all of the top cell's wiring to VSS and counted the coupling between the
+       control lines on both nets. The top cell alone adds 23.1 fF between BTX and GRX and 3.6 fF between GRX
+       and GTX. Estimated by hand from the extractions, not simulated: with EN dropped in transmit and BTX held
+       weakly, a GRX edge kicks BTX by about 80 mV for about 1 ns. The islands see under 1 mV.
+     - cells/hurpi_wires.spice keeps the coupling between the driver's nets and lumps only the rest to VSS.
+     - ``make wires``; the glitch and EN-drop rows of the whole switch at ff_hot
+   * - DR-57
+     - low
+     - The documents gave only part of the reason that the supply current misses the 0.1 uA aim. At tt the
+       drawn driver draws 0.1128 uA in isolate and receive (the gate-level divider) and 0.3302 uA in
+       transmit, where the V_OFF hold string and its followers add 0.22 uA (schematic 0.1134 and
+       0.3317 uA). At ff_hot transmit reads 0.595 to 0.636 uA over 40 samples.
+     - README and datasheet name both strings. Reaching 0.1 uA would need strings of some tens of Mohm, which
+       costs area and V_OFF settling.
+     - idd (supply current row at tt)
