@@ -353,7 +353,9 @@ above the driver.
 
 hurpi_driver is 802 x 82 um in two blocks joined across a gap of one metal-2 column a net. The logic block
 (tools/layout_driver.py) holds the gates and the six permits in two rows of single-finger transistors with a
-channel of metal-3 tracks between them, and each permit's resistor and MIM in a tile above the rows. The
+channel of metal-3 tracks between them, and each permit's resistor and MIM in a tile above the rows. Each
+permit's ramp carries a 0.8 x 0.8 um diode to VSS, so the MIM's via-4 cuts meet the kit's antenna ratio
+at the trigger's gates (``make antenna`` reports no violation on the macro). The
 pfet of the TX output stage sits in an n-well of its own on the gate level. The string block
 (tools/layout_strings.py) holds the gate-level divider and the V_OFF string. Each divider is drawn as
 interleaved res_high_po segments of one width and one length (160 um for the gate level, 200 um for the hold

@@ -397,10 +397,11 @@ parameters). No requirement was eased.
        highest 1.0995 V. The diode and follower pairs stand side by side without interleaving or dummies,
        which was read from the drawing and not simulated, because the models hold no gradient term.
      - Not fixed. The window leaves no room for any spread when V_OFF is a fraction of VDD
-       (doc/notes/voff-window-attempts.md, three recorded attempts), so the sampled row is printed as unmet
-       with its figures and stands on signoff/pending. The peak device voltages that V_OFF protects keep at
-       least 0.43 V of margin at the CI corners.
-     - signoff/hurpi_driver.toml: driver_tx_island_bias_mismatch (20 samples at ss_hot and ff_hot)
+       (doc/notes/voff-window-attempts.md, three recorded attempts). A sampled row holds the mean and three
+       standard deviations to the window, is printed as unmet with its figures and stands on
+       signoff/pending. The peak device voltages that V_OFF protects keep at least 0.43 V of margin at the
+       CI corners.
+     - signoff/hurpi_driver.toml: driver_tx_island_bias_mismatch (30 samples at ss_hot and ff_hot)
    * - DR-55
      - low
      - The macro's row and the core's disagree on one drawing. At tt macro_tx read 1.654 dB TX loss and

@@ -281,7 +281,8 @@ shorted.
 
 signoff/pending lists what stays open with its reason. V_OFF holds its 0.9 to 1.1 V window at the sign-off
 corners but spans 0.897 V to 1.137 V over the whole supply and temperature range, and three recorded attempts
-within the design did not close it (doc/notes/voff-window-attempts.md).
+within the design did not close it (doc/notes/voff-window-attempts.md). For the same cause V_OFF's mean and
+three standard deviations of mismatch leave the window at ss_hot (driver_tx_island_bias_mismatch).
 
 These aims of the drawing are not gates and are missed at ss_hot on the resistance extraction: TX loss 1.80 dB
 against 1.7, isolation 44.6 dB against 45, and the drawn units' on resistance 4.77 and 4.84 ohm against the
@@ -290,3 +291,10 @@ finger length does not move (doc/notes/finger-terminal-resistance.md). The VSS r
 reads 0.554 ohm against 0.1, about 0.3% of that capacitor's reactance, and the RXM and RXP plates 0.137 and
 0.156 ohm to the farthest finger. The antenna pad with its protection (design review DR-39) and a supply ramp
 case (DR-40) are not built yet.
+
+The supply current misses the drawing's aim of 0.1 uA in every mode: the gate-level divider draws 0.11 uA
+always, and the V_OFF hold string and its followers a further 0.22 uA in transmit. The macro's own row runs
+with Magic's linear well capacitors, which read about 0.05 dB less TX loss than hurpi_wells on the same drawing
+(design review DR-55). The metal testbench of signoff/hurpi_core.toml still runs the whole switch with the
+driver's schematic, while every testbench of signoff/hurpi.toml runs the drawn driver's extraction. The
+crossings of the ranges (doc/crossings.rst) come from an earlier drawing of the core with the schematic driver.

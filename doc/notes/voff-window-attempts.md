@@ -46,6 +46,7 @@ device at 14 dBm) are met at the CI corners with 0.43 V of margin or more.
 
 A mismatch run of the drawn driver alone (`signoff sim signoff/hurpi_driver.toml driver_tran --corner ss_hot
 --samples 40`) read V_OFF from 0.8993 to 0.9062 V at ss_hot, mean 0.9028 V and standard deviation 1.56 mV, with
-two of 40 samples below 0.9 V. The window leaves no room for that spread either. The row
-driver_tx_island_bias_mismatch of the driver's configuration prints it at ss_hot and ff_hot and stays on
-signoff/pending.
+two of 40 samples below 0.9 V, so the mean less three standard deviations is 0.898 V. The window leaves no
+room for that spread either. The row driver_tx_island_bias_mismatch of the driver's configuration holds the mean
+and three standard deviations of 30 samples to the window at ss_hot and ff_hot, and stays on signoff/pending.
+Whether a few samples fall outside depends on the seeds: `signoff run` with 20 samples had none below 0.9 V.
