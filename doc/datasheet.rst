@@ -123,13 +123,13 @@ reaches 1.98 V, at each corner.
 .. include:: ratings.rst
 
 With EN dropped in the middle of a packet at 14 dBm, the TX stacks turn on under the full swing, and the largest
-gate-to-channel voltage reads 1.873 V at ff_hot (design row en_drop_gate). The margin to the rating is smallest
+gate-to-channel voltage reads 1.823 V at ff_hot (design row en_drop_gate). The margin to the rating is smallest
 in that case.
 
 Electrical characteristics
 --------------------------
 
-The rows below are those of the specification, from the CI run of commit 3fe7529 (``signoff run`` of the
+The rows below are those of the specification, from the CI run of commit 9dc9cf6 (``signoff run`` of the
 whole switch and of the drawn core). Every testbench of the switch simulates the capacitance-only extractions of
 the core, with each device's fingers merged, and of the drawn driver, with the top cell's wiring between them
 and the lumped inductors. The same
@@ -151,7 +151,7 @@ and flow rows come from the logic view (see Logic view).
    :width: 100%
 
    Insertion loss, isolation and return loss of both modes from 2.3 to 2.6 GHz at tt and at ss_hot, the corner
-   of the highest transmit loss in the CI run of 3fe7529. The band of 2.40 to 2.48 GHz is shaded and the limits
+   of the highest transmit loss in the CI run of 9dc9cf6. The band of 2.40 to 2.48 GHz is shaded and the limits
    are dotted. ``make plots`` at commit 96ac5af (sp_tx and sp_rx), capacitance-only extractions of hurpi_core and of the drawn
    hurpi_driver. Script: tools/plot_sparameters.py.
 
@@ -174,10 +174,10 @@ of a run held in the target mode. The break-before-make gap is measured at the n
    :start-after: .. begin timing
    :end-before: .. end timing
 
-The gap that the function testbench prints at each corner runs from 177.7 ns at ff_hot to 316.5 ns at ss_cold
-(231.5 ns at tt). After an entry into transmit, the TX islands charge from 0 V to V_OFF through the driver's
+The gap that the function testbench prints at each corner runs from 210.8 ns at ff_hot to 379.7 ns at ss_cold
+(278.3 ns at tt). After an entry into transmit, the TX islands charge from 0 V to V_OFF through the driver's
 strong string for about 2 us and then hold on its hold string. island_ready_us is the time until every TX island
-node stays within 50 mV of its transmit operating point, at most 1.49 us (ss_cold). Full input power is allowed
+node stays within 50 mV of its transmit operating point, at most 1.39 us (ss_cold). Full input power is allowed
 from island_ready_us on. With 14 dBm applied at island_ready_us after an entry from receive, the peak device
 voltages stay within 1.98 V and the transmit loss within 2.0 dB at ff_hot and ss_cold (design rows
 ready_power_gate, ready_power_drain and ready_power_loss).
@@ -203,11 +203,11 @@ idd testbench of the same run printed these figures at tt:
 ====================================================  =====  ====
 Figure                                                Value  Unit
 ====================================================  =====  ====
-Supply current in transmit                            0.333  uA
+Supply current in transmit                            0.331  uA
 Supply current in receive                             0.114  uA
 Supply current in isolate                             0.114  uA
-Supply current in transmit with 14 dBm at TX          0.347  uA
-Charge drawn by one entry into transmit               0.41   nC
+Supply current in transmit with 14 dBm at TX          0.703  uA
+Charge drawn by one entry into transmit               0.44   nC
 ====================================================  =====  ====
 
 The TX gate-level divider draws 0.11 uA in every mode, which sets the floor of receive and isolate. In transmit
@@ -384,22 +384,25 @@ Current in the RF paths
 The current testbench reads the RF current of every shunt unit and node capacitor at 17 and 20 dBm, available
 at TX in transmit mode and at ANT in receive mode, and holds each RF path of the drawing against the kit's limit
 for its layer at Tj = 90 C (RMS per um of width for metals, the DC-average figure per cut for vias). The table
-gives each net's worst path, from the CI run of 3fe7529.
+gives each net's worst path, from the CI run of 9dc9cf6.
 
 .. include:: current_tables.rst
 
 Not met or not measured
 -----------------------
 
-Every row of the specification was met at every corner in the CI run of 3fe7529, on the capacitance-only
-extraction and on the resistance-and-capacitance extraction, and every planted fault was caught. These items
-are open or bounded:
+Every row of the specification was met at every corner in the CI run of 9dc9cf6, on the capacitance-only
+extraction and on the resistance-and-capacitance extraction, and every planted fault was caught. The driver's
+configuration ended SIGNOFF OPEN on its mismatch row of V_OFF, and the other three configurations ended SIGNOFF
+PASS. These items are open or bounded:
 
 - V_OFF holds its 0.9 to 1.1 V window at the sign-off corners but not over the whole range. An operating
   point of the driver reads 0.897 V at ff, 1.62 V and 85 C and 1.137 V at tt, 1.98 V and -40 C. Three
   recorded attempts within the design (doc/notes/voff-window-attempts.md) did not close it, because a level
   that is a fraction of VDD fits the window only at exactly 0.556 VDD. The device-voltage rows that V_OFF
-  protects are met at the sign-off corners.
+  protects are met at the sign-off corners. For the same cause the mean and three standard deviations of 30
+  mismatch samples of the drawn driver leave the window, 0.8974 V at ss_hot and 1.1010 V at ff_hot (row
+  driver_tx_island_bias_mismatch, on signoff/pending).
 - The 1 dB compression point of the transistor switch is not measured, only bounded at 22 dBm, and the TX
   devices reach their rating first (Absolute maximum ratings).
 - The model's TX knee and its compression point are lower bounds, because the TX stacks did not conduct
@@ -409,9 +412,15 @@ are open or bounded:
   of the loss budget's far unit, and the drawing's aims of 1.7 dB TX loss and 45 dB isolation at the worst
   corner are missed at ss_hot (1.80 dB, 44.6 dB). The VSS return to C_TXM's bottom plate and the RXM and RXP
   plates are over the metal budget of 0.1 ohm (stretch rows).
-- The supply current of 0.333 uA at tt is within its 1 uA row. The crossings of the ranges outside CI are in
+- The supply current of 0.331 uA at tt is within its 1 uA row. The crossings of the ranges outside CI are in
   doc/crossings.rst, from an earlier drawing of the core, where the whole switch ran in small signal only.
+- The supply current misses the drawing's aim of 0.1 uA in every mode (Supply current). With 14 dBm at TX in
+  transmit the idd testbench read 0.703 uA, still rising by 0.04 uA per us at the end of its record, against
+  0.347 uA in the CI run of 3fe7529 with the driver's schematic. The cause has not been analysed.
+- The macro's row uses Magic's linear well capacitors and reads about 0.05 dB less TX loss than the core's rows
+  with hurpi_wells on the same drawing (Design rows). The metal testbench of the core's configuration still
+  runs the whole switch with the driver's schematic.
 - The antenna pad and its ESD protection are not in any testbench (design review DR-39), and no supply ramp
   has been simulated (DR-40).
-- The electrical, budget, model and current tables come from the CI run of 3fe7529. The plots come from
+- The electrical, budget, model and current tables come from the CI run of 9dc9cf6. The plots come from
   ``make plots`` and the ratings from ``make ratings``, each at the commit that its caption or run line names.

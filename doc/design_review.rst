@@ -9,7 +9,7 @@ the drawn driver and the macro's top cell. DR-41 to DR-51 belong to the reviews 
 next work items (the antenna pin's protection, harmonics, receive compression and the power states), which are
 not built yet and are not listed here. A run named in the last column is a row of signoff/hurpi.toml unless it
 names another configuration or is called a block run, and every such row that is built was met at its corners
-in the CI run of commit CICOMMIT on 2026-12-25 (README, Results), except those on signoff/pending.
+in the CI run of commit 9dc9cf6 on 2026-12-25 (README, Results), except those on signoff/pending.
 
 The review of the driver and the macro also worked cases that held: the drawn driver's supply current against
 its schematic at tt (0.1128 against 0.1134 uA in isolate and receive, 0.3302 against 0.3317 uA in transmit),

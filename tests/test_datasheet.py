@@ -59,6 +59,16 @@ def test_read_values_groups_rows_and_samples(tmp_path):
     assert datasheet.worst(gap, minimum=20).where == "tt sample 2"
 
 
+def test_read_values_takes_a_statistic_of_samples(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + 'voff_mismatch,"ss_hot, 3sigma of 30 samples",0.8974,V,layout\n'
+                    'voff_mismatch,"ss_hot, 3sigma of 30 samples",0.9078,V,layout\n')
+    values = datasheet.read_values(path)["voff_mismatch"]
+    assert [(value.corner, value.sample) for value in values] == [("ss_hot", None), ("ss_hot", None)]
+    assert datasheet.worst(values, minimum=0.9, maximum=1.1).value == 0.8974
+    assert datasheet.typical(values) is None
+
+
 @pytest.mark.parametrize("text", [
     "",
     HEADER,
@@ -67,6 +77,7 @@ def test_read_values_groups_rows_and_samples(tmp_path):
     HEADER + "tx_insertion_loss,tt,nan,dB,schematic\n",
     HEADER + "tx_insertion_loss,tt,1.5,dB\n",
     HEADER + "tx_insertion_loss,tt sample x,1.5,dB,schematic\n",
+    HEADER + 'tx_insertion_loss,"tt, 3sigma of x samples",1.5,dB,schematic\n',
 ])
 def test_garbled_values_fail(tmp_path, text):
     path = tmp_path / "values.csv"

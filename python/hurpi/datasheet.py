@@ -9,7 +9,8 @@ import numpy as np
 from . import rf
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"^(\w+)(?: sample (\d+))?$")
+# a corner, one of its mismatch samples, or a statistic of the samples (mean less and plus three sigma)
+WHERE = re.compile(r"^(\w+)(?: sample (\d+)|, \w+ of \d+ samples)?$")
 
 
 class DatasheetError(ValueError):

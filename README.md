@@ -29,36 +29,38 @@ inductors of Q = 10 lose more than the 2.0 dB that the specification allows, so 
 
 ## Results
 
-All figures come from one `.ci/run` of commit 3fe7529 on 2026-12-24 in a fresh clone with an empty HOME, held to
-two cores of this machine with `taskset -c 0,1` (`signoff run signoff/hurpi.toml` and `signoff run
-signoff/hurpi_core.toml`). The core is extracted twice by Magic. signoff/hurpi.toml simulates the whole switch
-on the capacitance-only extraction, with each device's fingers merged into one instance, the schematic driver,
-hurpi_wells for the well junctions and the lumped inductors. signoff/hurpi_core.toml judges the drawn core on
-its resistance-and-capacitance extraction (15,025 resistors and 91 opens of about 1e14 ohm, every finger kept). Corners are those of the
-specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap
-high) and ff_hot (1.98 V, 85 C, res and cap low).
+All figures come from one `.ci/run` of commit 9dc9cf6 on 2026-12-25 in a fresh clone with an empty HOME, held to
+two cores of this machine with `taskset -c 0,1`. It ran `signoff run` of signoff/hurpi.toml,
+signoff/hurpi_core.toml, signoff/hurpi_driver.toml and signoff/hurpi_macro.toml and took 4498 s. The core is
+extracted twice by Magic. signoff/hurpi.toml simulates the whole switch on the capacitance-only extractions of
+the core, with each device's fingers merged into one instance, and of the drawn driver, with the top cell's
+wiring from hurpi_wires, hurpi_wells for the well junctions and the lumped inductors.
+signoff/hurpi_core.toml judges the drawn core on its resistance-and-capacitance extraction (every finger kept).
+signoff/hurpi_driver.toml judges the drawn driver alone and signoff/hurpi_macro.toml the whole drawn macro.
+Corners are those of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold
+(1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low).
 
 The specification's rows, whole switch, capacitance-only extraction:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| TX insertion loss at 2.45 GHz (dB) | at most 2.0 | 1.587 | 1.678 | 1.632 | 1.601 |
+| TX insertion loss at 2.45 GHz (dB) | at most 2.0 | 1.587 | 1.678 | 1.632 | 1.600 |
 | TX-to-RX isolation, 2.40 to 2.48 GHz (dB) | at least 30 | 56.3 | 50.8 | 56.6 | 54.3 |
 | RX insertion loss at 2.45 GHz (dB) | at most 2.0 | 1.410 | 1.532 | 1.483 | 1.406 |
 | Return loss in transmit mode (dB) | at most -10 | -17.1 | -20.1 | -20.4 | -14.5 |
 | Return loss in receive mode (dB) | at most -10 | -22.4 | -17.3 | -17.2 | -16.8 |
 | TX input P1dB (dBm) | at least 14 (stretch 17) | 22 or more | 22 or more | 22 or more | 22 or more |
-| Largest device share of a stack's swing at 12 dBm (%) | stretch, at most 60 | 50.3 | 50.2 | 50.2 | 50.5 |
-| Settling after a TX_EN edge (us) | at most 1 | 0.396 | 0.518 | 0.530 | 0.308 |
-| Supply current, worse mode (uA) | at most 1, tt only | 0.333 | | | |
+| Largest device share of a stack's swing at 12 dBm (%) | stretch, at most 60 | 50.3 | 50.8 | 50.3 | 50.6 |
+| Settling after a TX_EN edge (us) | at most 1 | 0.471 | 0.612 | 0.632 | 0.363 |
+| Supply current, worse mode (uA) | at most 1, tt only | 0.331 | | | |
 | Function through the pins, routed | 1 | 1 in 5 of 5 samples, 1 | 1 | 1 | 1 |
-| Model against transistors, TX loss (dB) | at most 0.3 | 0.0004 | 0.0003 | 0.0004 | 0.0005 |
+| Model against transistors, TX loss (dB) | at most 0.3 | 0.0005 | 0.0003 | 0.0004 | 0.0006 |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 (Icarus, no corner) | | | |
 | Flow: routing violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 2.248, 1.274 (slow and fast libraries) | | | |
 
 The same small-signal rows on the resistance-and-capacitance extraction (signoff/hurpi_core.toml). The whole
-switch runs the sp_tx and sp_rx testbenches with the driver's schematic in the metal testbench, and the core
-alone has ideal 50 ohm ports and ideal mode levels:
+switch runs the sp_tx and sp_rx testbenches in the metal testbench, which still takes the driver's schematic,
+and the core alone has ideal 50 ohm ports and ideal mode levels:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -68,7 +70,7 @@ alone has ideal 50 ohm ports and ideal mode levels:
 | Core alone: return loss, TX and RX mode (dB) | -10, -10 | -17.4, -21.5 | -20.4, -16.6 | -20.6, -16.6 | -14.7, -16.4 |
 | Core alone, 0.5 nH to the antenna's ground: TX loss, isolation, RX loss (dB) | 2.0, 30, 2.0 | 1.739, 48.0, 1.475 | 1.792, 44.5, 1.564 | 1.748, 48.2, 1.514 | 1.786, 46.9, 1.514 |
 | Core alone, 0.5 nH: return loss, TX and RX mode (dB) | -10, -10 | -15.1, -18.5 | -18.1, -18.7 | -18.2, -19.1 | -12.8, -14.4 |
-| Metal line of the TX loss (dB) | stretch, at most 0.10 | 0.169 | 0.193 | 0.191 | 0.145 |
+| Metal line of the TX loss (dB) | stretch, at most 0.10 | 0.169 | 0.193 | 0.190 | 0.145 |
 | Drawn TX and RX unit on resistance (ohm) | stretch, at most 4.0 | 3.90, 3.88 | 4.77, 4.84 | 3.86, 3.84 | 4.15, 4.18 |
 | Schematic TX and RX unit on resistance, channel only (ohm) | stretch, at most 4.0 | 2.40, 2.37 | 3.21, 3.32 | 2.32, 2.32 | 2.68, 2.67 |
 
@@ -84,19 +86,19 @@ The project's own rows of the switch configuration, capacitance-only extraction:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| V_OFF at the transmit operating point (V) | 0.9 to 1.1 | 1.015 (1.015 to 1.018 over 5 samples) | 0.903 | 0.934 | 1.096 |
-| island_ready_us after an entry into transmit (us) | at most 10 | 0.50 | 0.64 | 1.49 | 0.36 |
-| Peak gate-to-channel of a TX device at 14 dBm (V) | at most 1.98 | 1.453 | 1.324 | 1.359 | 1.556 |
-| Peak drain-to-source of a TX device at 14 dBm (V) | at most 1.98 | 0.840 | 0.818 | 0.813 | 0.887 |
-| Peak gate-to-channel at 17 dBm (V) | stretch, at most 1.98 | 1.643 | 1.506 | 1.544 | 1.756 |
-| Peak drain-to-source at 17 dBm (V) | stretch, at most 1.98 | 1.191 | 1.149 | 1.152 | 1.257 |
-| 14 dBm at island_ready_us after receive: gate, drain (V), loss (dB) | 1.98, 1.98, 2.0 | | | 1.360, 0.853, 1.683 | 1.575, 0.937, 1.627 |
-| TX_EN glitches at 14 dBm: gate, drain (V) | at most 1.98 | | | | 1.583, 1.231 |
-| EN drop at 14 dBm: gate, drain (V) | at most 1.98 | | | | 1.873, 1.229 |
-| Break-before-make gap at the near shunts' gates (ns) | at least 20 | 229 to 234 over 5 samples | | | |
-| TX unit off capacitance (fF) | 130 to 185 | 152.8 | 174.2 | 170.1 | 133.8 |
+| V_OFF at the transmit operating point (V) | 0.9 to 1.1 | 1.015 (1.016 to 1.017 over 5 samples) | 0.902 | 0.934 | 1.096 |
+| island_ready_us after an entry into transmit (us) | at most 10 | 0.57 | 0.73 | 1.39 | 0.41 |
+| Peak gate-to-channel of a TX device at 14 dBm (V) | at most 1.98 | 1.452 | 1.322 | 1.358 | 1.555 |
+| Peak drain-to-source of a TX device at 14 dBm (V) | at most 1.98 | 0.843 | 0.837 | 0.816 | 0.896 |
+| Peak gate-to-channel at 17 dBm (V) | stretch, at most 1.98 | 1.641 | 1.501 | 1.541 | 1.755 |
+| Peak drain-to-source at 17 dBm (V) | stretch, at most 1.98 | 1.193 | 1.165 | 1.153 | 1.263 |
+| 14 dBm at island_ready_us after receive: gate, drain (V), loss (dB) | 1.98, 1.98, 2.0 | | | 1.356, 0.848, 1.684 | 1.577, 0.924, 1.627 |
+| TX_EN glitches at 14 dBm: gate, drain (V) | at most 1.98 | | | | 1.583, 1.228 |
+| EN drop at 14 dBm: gate, drain (V) | at most 1.98 | | | | 1.823, 1.230 |
+| Break-before-make gap at the near shunts' gates (ns) | at least 20 | 271 to 281 over 5 samples | | | |
+| TX unit off capacitance (fF) | 130 to 185 | 152.8 | 174.3 | 170.1 | 133.8 |
 | RX unit off capacitance (fF) | 100 to 145 | 123.4 | 139.3 | 131.6 | 113.5 |
-| TX unit off parallel resistance (kohm) | at least 4.5 | 6.37 | 5.70 | 5.76 | 6.85 |
+| TX unit off parallel resistance (kohm) | at least 4.5 | 6.37 | 5.69 | 5.76 | 6.85 |
 | RX unit off parallel resistance (kohm) | at least 9 | 12.90 | 9.85 | 10.63 | 16.66 |
 | Package case, whole switch: TX loss, isolation, RX loss (dB) | 2.0, 30, 2.0 | 1.622, 56.2, 1.406 | 1.674, 50.7, 1.502 | 1.626, 56.5, 1.448 | 1.676, 54.3, 1.442 |
 | Package case: return loss, TX and RX mode (dB) | -10, -10 | -14.7, -18.7 | -17.4, -19.7 | -17.5, -20.1 | -12.6, -14.6 |
@@ -104,25 +106,37 @@ The project's own rows of the switch configuration, capacitance-only extraction:
 | Model against transistors, RX loss and isolation (dB) | at most 0.1 each | 0.007, 0.002 | 0.002, 0.003 | 0.005, 0.003 | 0.009, 0.002 |
 | Model TX and RX unit Ron (ohm) | at most 4.0 | 2.40, 2.37 | 3.24, 3.32 | 2.35, 2.32 | 2.65, 2.67 |
 | Model TX and RX unit off resistance (kohm) | at least 4.5, 9 | 6.16, 12.93 | 5.53, 9.87 | 5.59, 10.66 | 6.60, 16.69 |
-| Error budget against the sp testbenches, core runs and fitted Pi network (dB) | at most 0.1 each | 0.004, 0.004 | 0.002, 0.002 | 0.003, 0.003 | 0.005, 0.004 |
+| Error budget against the sp testbenches, core runs and fitted Pi network (dB) | at most 0.1 each | 0.004, 0.004 | 0.002, 0.002 | 0.003, 0.003 | 0.004, 0.004 |
+
+The driver alone (signoff/hurpi_driver.toml, capacitance-only extraction, the core's gates and islands as
+lumped loads) and the whole macro (signoff/hurpi_macro.toml, resistance-and-capacitance extraction, lumped
+inductors, ideal 50 ohm ports, Magic's linear well capacitors):
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Driver: V_OFF at BTX in transmit (V) | 0.9 to 1.1 | 1.015 | 0.902 | 0.934 | 1.096 |
+| Driver: V_OFF, mean less and plus three sigma of 30 mismatch samples (V) | 0.9 to 1.1 | | 0.897, 0.908 (missed) | | 1.092, 1.101 (missed) |
+| Driver: break-before-make gap at GTX and GRX (ns) | at least 20 | 272.4 | 360.2 | 373.9 | 204.9 |
+| Driver: outputs in the wrong state | 0 | 0 | 0 | 0 | 0 |
+| Macro: TX loss, isolation (dB) | 2.0, 30 | 1.654, 48.0 | 1.731, 44.5 | 1.693, 48.2 | 1.677, 46.9 |
+
+The driver and the macro passed DRC (KLayout and Magic), LVS and extraction, and the macro's LEF check. The
+planted swap of the gate and island lines at the core's pins (gate_island_swap) failed the macro's LVS as it
+must. `make antenna` reported no violation on the macro, and `make wires` and `make pins` reproduced the
+committed wire loads and pin table.
 
 The worst RF path at every corner is the near RX units' metal-1 drain strips in transmit mode: 0.54 mA RMS
 against 1.40 mA at 17 dBm, and 0.55 of the limit at 20 dBm (0.54 to 0.55 over the corners). doc/current_tables.rst
 holds every net. The model and the budget fit and split the capacitance-only extraction, so their rows leave
 the metal out. The metal line of the error budget comes from the metal testbench of the layout configuration.
 
-The supply current is within its row but above 0.1 uA, because the TX gate-level divider draws 0.11 uA in
-every mode (doc/notes/en-drop-gate-oxide.md). The three planted faults of the switch were caught. The crossings
-of the ranges outside CI are in doc/crossings.rst, from an earlier drawing of the core.
+The supply current is within its row but above 0.1 uA: the TX gate-level divider draws 0.11 uA in every mode
+(doc/notes/en-drop-gate-oxide.md), and in transmit the V_OFF hold string and its followers a further 0.22 uA.
+The three planted faults of the switch were caught. The crossings of the ranges outside CI are in
+doc/crossings.rst, from an earlier drawing of the core.
 
-Both configurations ended SIGNOFF PASS. The run took 1988 s on two cores. A `.ci/run` of commit 7ae0ca5,
-which differs from 3fe7529 in figure names, comments and documents, took 1018 s on 8 cores, also ended SIGNOFF
-PASS for both and gave the same figures. The commits after 3fe7529 change documents, the generated tables and
-plots, and the schematic branch of the budget testbench, which only `make budget` runs
-(doc/notes/budget-schematic-seed.md). A `.ci/run` of commit e83ec92 on 8 cores, after the
-metal testbench took its finger terminals from the shared netlist reader, took 1029 s, ended SIGNOFF PASS for
-both and gave every row the same value to the digits printed here (the drawn TX unit's on resistance moved by
-0.0001 ohm).
+signoff/hurpi.toml, signoff/hurpi_core.toml and signoff/hurpi_macro.toml ended SIGNOFF PASS, and
+signoff/hurpi_driver.toml SIGNOFF OPEN with only its V_OFF mismatch row open, which signoff/pending lists.
 
 ## Use
 
