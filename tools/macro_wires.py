@@ -79,6 +79,11 @@ def wires(top, core, driver):
     return grounded, coupled, negative
 
 
+def written(coupled):
+    """The couplings that the netlist carries: under a two-hundredth of a femtofarad prints as zero."""
+    return {pair: value for pair, value in coupled.items() if value >= 0.005e-15}
+
+
 def netlist(grounded, coupled, top, core, driver):
     lines = [f"* written by tools/macro_wires.py from Magic's extractions {top} (top cell), {core} (core) and "
              f"{driver} (driver), do not edit",
@@ -86,9 +91,8 @@ def netlist(grounded, coupled, top, core, driver):
              "",
              "* the top cell's own wiring, the macro's capacitance less the core's and the driver's",
              "* between the driver's nets"]
-    for (first, second), value in coupled.items():
-        if value >= 0.005e-15:
-            lines.append(f"c_{first}_{second} {first} {second} {value * 1e15:.2f}f")
+    for (first, second), value in written(coupled).items():
+        lines.append(f"c_{first}_{second} {first} {second} {value * 1e15:.2f}f")
     lines.append("* the rest of each net, to vss")
     for net in NETS:
         lines.append(f"c_{net} {net} vss {max(grounded[net], 0.0) * 1e15:.2f}f")
@@ -114,8 +118,8 @@ def main(argv=None):
         print(f"macro_wires: {name} comes out {value * 1e15:.2f} fF, written as 0")
     args.out.write_text(netlist(grounded, coupled, args.top, args.core, args.driver))
     print(f"macro_wires: {args.out}: " + ", ".join(f"{net} {grounded[net] * 1e15:.1f} fF" for net in NETS) +
-          " to vss, " + ", ".join(f"{'-'.join(pair)} {value * 1e15:.1f} fF" for pair, value in coupled.items()
-                                  if value >= 0.005e-15))
+          " to vss, " + ", ".join(f"{'-'.join(pair)} {value * 1e15:.1f} fF"
+                                  for pair, value in written(coupled).items()))
 
 
 if __name__ == "__main__":

@@ -12,13 +12,9 @@ class LefError(ValueError):
     pass
 
 
-def read(text, macro):
-    """Size and pin shapes of one macro: ((width, height), {pin: [(layer, x0, y0, x1, y1), ...]})."""
-    size = None
-    pins = {}
+def macro_lines(text, macro):
+    """The lines of one macro's body, between its MACRO line and its END."""
     inside = False
-    pin = None
-    layer = None
     for line in text.splitlines():
         found = MACRO.match(line)
         if found:
@@ -27,7 +23,17 @@ def read(text, macro):
         if not inside:
             continue
         if line.strip() == f"END {macro}":
-            break
+            return
+        yield line
+
+
+def read(text, macro):
+    """Size and pin shapes of one macro: ((width, height), {pin: [(layer, x0, y0, x1, y1), ...]})."""
+    size = None
+    pins = {}
+    pin = None
+    layer = None
+    for line in macro_lines(text, macro):
         if (found := SIZE.match(line)):
             size = (float(found.group(1)), float(found.group(2)))
         elif (found := PIN.match(line)):
@@ -54,17 +60,9 @@ def read(text, macro):
 def obstructions(text, macro):
     """OBS rectangles of one macro by layer: {layer: [(x0, y0, x1, y1), ...]}."""
     shapes = {}
-    inside = obs = False
+    obs = False
     layer = None
-    for line in text.splitlines():
-        found = MACRO.match(line)
-        if found:
-            inside = found.group(1) == macro
-            continue
-        if not inside:
-            continue
-        if line.strip() == f"END {macro}":
-            break
+    for line in macro_lines(text, macro):
         if line.strip() == "OBS":
             obs = True
         elif obs and line.strip() == "END":
